@@ -9,11 +9,12 @@ vsupply vdd_source 0 pwl(0 0 50n {vsup})
 rsupply vdd_source vdd 1
 vground vss 0 0
 
-* strobe, first decision primes q to 0
+* strobe
 vstrobe clk_source 0 pulse(0 {vsup} 200n 100p 100p 20n 200n)
 rstrobe clk_source clk 100
 
 * inputs through the source impedance of vc
+* The first decision at -40 mV sets q to 0, so every later decision flips q and shows its delay.
 vpos inp_source 0 pwl(0 {vcm-0.04} 300n {vcm-0.04} 301n {vcm+0.005} 500n {vcm+0.005} 501n {vcm-0.005}
 + 700n {vcm-0.005} 701n {vcm+0.04})
 rpos inp_source inp 10k
@@ -31,35 +32,46 @@ set num_threads=1
 save v(clk) v(q) v(inp) v(inn) v(vdd) i(vsupply)
 tran 20p 1000n
 
-* check each decision
+* read the supply for the logic threshold
 let failures = 0
-let vtop = 0
+let vtop = -1
 meas tran vtop find v(vdd) at=190n
+if vtop lt 1
+  echo "error: supply did not come up"
+  let failures = failures + 1
+end
 let half = vtop/2
-let expected = vector(4)
-let expected[0] = 0
+
+* check each decision
+let expected = vector(4)*0
 let expected[1] = 1
-let expected[2] = 0
 let expected[3] = 1
-let names_index = 0
+let decision = 0
 foreach name prime plus5mv minus5mv plus40mv
-  let t_read = 240n + 200n*names_index
-  let t_strobe = 200n + 200n*names_index
+  let t_strobe = 200n + 200n*decision
+  let t_read = t_strobe + 40n
+  let q_expected = expected[decision]
   let q_level = -1
   meas tran q_level find v(q) at=$&t_read
-  let q_logic = q_level gt half
-  echo "q_$name = $&q_logic"
-  let q_expected = expected[names_index]
-  if q_logic ne q_expected
+  if q_level lt 0
+    echo "q_$name = none"
     let failures = failures + 1
-    echo "error: q_$name differs from the expected $&q_expected"
+  else
+    let q_logic = q_level gt half
+    echo "q_$name = $&q_logic"
+    if q_logic ne q_expected
+      echo "error: q_$name differs from the expected $&q_expected"
+      let failures = failures + 1
+    end
   end
+
   let v_pos = -1
   let v_neg = -1
   meas tran v_pos find v(inp) at=$&t_strobe
   meas tran v_neg find v(inn) at=$&t_strobe
-  let vdiff_mv = (v_pos - v_neg)*1000
-  echo "input_difference_$name = $&vdiff_mv mV"
+  let difference_mv = (v_pos - v_neg)*1000
+  echo "input_difference_$name = $&difference_mv mV"
+
   let t_delay = -1
   let t_window = t_strobe - 1n
   meas tran t_delay trig v(clk) val=$&half td=$&t_window rise=1 targ v(q) val=$&half td=$&t_window cross=1
@@ -67,39 +79,53 @@ foreach name prime plus5mv minus5mv plus40mv
     let delay_ns = t_delay*1e9
     echo "delay_$name = $&delay_ns ns"
   else
-    if names_index gt 0
+    echo "delay_$name = none"
+    if decision gt 0
       let failures = failures + 1
     end
-    echo "delay_$name = none"
   end
-  let names_index = names_index + 1
+  let decision = decision + 1
 end
 
 * measure kickback on inp around the last decision
-let v_before = 0
-let v_low = 0
-let v_high = 0
-let v_after = 0
+let v_before = -1
+let v_low = -1
+let v_high = -1
+let v_settled = -1
 meas tran v_before find v(inp) at=799n
 meas tran v_low min v(inp) from=800n to=850n
 meas tran v_high max v(inp) from=800n to=850n
-meas tran v_after find v(inp) at=990n
-let kick_down_mv = (v_before - v_low)*1000
-let kick_up_mv = (v_high - v_before)*1000
-let residual_uv = abs(v_after - v_before)*1e6
-echo "kickback_down = $&kick_down_mv mV"
-echo "kickback_up = $&kick_up_mv mV"
-echo "kickback_residual = $&residual_uv uV"
+meas tran v_settled find v(inp) at=990n
+if v_before lt 0 or v_low lt 0 or v_high lt 0 or v_settled lt 0
+  echo "error: kickback not measured"
+  let failures = failures + 1
+else
+  let kick_down_mv = (v_before - v_low)*1000
+  let kick_up_mv = (v_high - v_before)*1000
+  let residual_uv = abs(v_settled - v_before)*1e6
+  echo "kickback_down = $&kick_down_mv mV"
+  echo "kickback_up = $&kick_up_mv mV"
+  echo "kickback_residual = $&residual_uv uV"
+  if residual_uv gt 100
+    echo "error: kickback has not died away before the next decision"
+    let failures = failures + 1
+  end
+end
 
-* read idle supply current
+* read supply current with clk low and high
 let idle = 1
-meas tran idle avg i(vsupply) from=900n to=990n
-let idle_na = -idle*1e9
-echo "idle_current = $&idle_na nA"
 let active = 1
+meas tran idle avg i(vsupply) from=900n to=990n
 meas tran active avg i(vsupply) from=800n to=820n
-let active_ua = -active*1e6
-echo "strobe_high_current = $&active_ua uA"
+if idle gt 0 or active gt 0
+  echo "error: supply current not measured"
+  let failures = failures + 1
+else
+  let idle_na = -idle*1e9
+  let active_ua = -active*1e6
+  echo "idle_current = $&idle_na nA"
+  echo "strobe_high_current = $&active_ua uA"
+end
 
 echo "failures = $&failures"
 quit

@@ -90,13 +90,52 @@ def loop_margin(frequency, gain):
     return {"a0": float(magnitude[0]), "crossover_hz": crossover, "pm_deg": float(180 + phase_at)}
 
 
+# figures printed as NAME_K = VALUE in a run log
+def read_indexed(path, name, count):
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), path)
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0].startswith(name + "_"):
+            index = words[0][len(name) + 1:]
+            try:
+                values[int(index)] = float(words[2])
+            except ValueError:
+                raise MeasureError(f"cannot read the line '{line.strip()}'")
+    missing = [index for index in range(count) if index not in values]
+    if missing:
+        raise MeasureError(f"{path} lacks {name} for {', '.join(map(str, missing))}")
+    return [values[index] for index in range(count)]
+
+
+# worst code error of the test DAC, percent of its ideal current
+def dac_error_pct(currents, unit):
+    if len(currents) < 2 or unit <= 0:
+        raise MeasureError("the DAC needs code 0 and at least one more code")
+    errors = [100 * abs(currents[0]) / unit]
+    errors += [100 * abs(current - code * unit) / (code * unit) for code, current in enumerate(currents) if code > 0]
+    worst = max(range(len(errors)), key=lambda code: errors[code])
+    return errors[worst], worst
+
+
 def main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: measure.py nonlinearity FILE")
+        raise MeasureError("usage: measure.py nonlinearity|dac FILE")
     command, arguments = argv[0], argv[1:]
     if command == "nonlinearity":
         data = read_wrdata(arguments[0], 2)
         print(f"nonlin_pct = {nonlinearity_pct(data[:, 0], data[:, 1]):.4f}")
+    elif command == "dac":
+        # The nominal unit is a quarter of the 25 uA reference.
+        currents = read_indexed(arguments[0], "dac_ua", 16)
+        error, code = dac_error_pct(currents, 6.25)
+        print(f"err_pct = {error:.3f}")
+        print(f"worst_code = {code}")
     else:
         raise MeasureError(f"unknown measurement {command}")
 

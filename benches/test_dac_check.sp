@@ -3,6 +3,8 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vsup=1.8 vin=0.7
+
+* Mismatch runs select tt_mm (or ss_mm, ff_mm) and add .param mc_mm_switch=1. The seed fixes the draw.
 .options seed=1
 
 * supply and controls

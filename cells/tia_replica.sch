@@ -296,3 +296,12 @@ C {devices/lab_pin.sym} 340 1760 0 0 {name=l154 lab=test_en_b}
 C {devices/lab_pin.sym} 380 1790 0 0 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 380 1760 0 0 {name=l156 lab=vss}
 T {holds the device off} 420 1795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1760 0 0 {name=MOFF_iin L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 740 1730 0 0 {name=l157 lab=iin}
+C {devices/lab_pin.sym} 700 1760 0 0 {name=l158 lab=test_en_b}
+C {devices/lab_pin.sym} 740 1790 0 0 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 740 1760 0 0 {name=l160 lab=vss}
+T {grounds the input loop while disabled} 780 1795 0 0 0.2 0.2 {}
