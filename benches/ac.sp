@@ -23,29 +23,41 @@ cload out 0 0.2p
 
 .control
 set num_threads=1
-ac dec 40 1meg 5g
+save v(out)
 
-* transimpedance, peak and -3 dB point
+* sweep the chip inductor, chosen value last
 * Each result starts invalid, because a failed meas keeps an old value.
-let zt_dbohm = -1
-let zt_peak = -1
-let bandwidth = -1
-let zt = vdb(out)
-meas ac zt_dbohm find zt at=1meg
-meas ac zt_peak max zt
-let peaking = zt_peak - zt_dbohm
-let level = zt_dbohm - 3
-meas ac bandwidth when zt=level fall=1
-let bw = bandwidth / 1e6
-
-* print only valid figures
-if zt_dbohm > 0
-  echo "zt_dbohm = $&zt_dbohm"
+foreach nh 22 33 39 47 27
+  let henry = $nh * 1e-9
+  alterparam lchip = $&henry
+  reset
+  ac dec 40 1meg 5g
+  let zt_dc = -1
+  let zt_max = -1
+  let f3db = -1
+  let zt = vdb(out)
+  meas ac zt_dc find zt at=1meg
+  meas ac zt_max max zt
+  let peaking = zt_max - zt_dc
+  let level = zt_dc - 3
+  meas ac f3db when zt=level fall=1
+  let bw = f3db / 1e6
+  if f3db > 0
+    echo "bw_mhz_l$nh = $&bw"
+  end
+  if zt_max > 0
+    echo "peaking_db_l$nh = $&peaking"
+  end
 end
-if bandwidth > 0
+
+* print the chosen inductor's figures
+if zt_dc > 0
+  echo "zt_dbohm = $&zt_dc"
+end
+if f3db > 0
   echo "bw_mhz = $&bw"
 end
-if zt_peak > 0
+if zt_max > 0
   echo "peaking_db = $&peaking"
 end
 .endc

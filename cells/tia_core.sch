@@ -40,11 +40,11 @@ C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=vbp}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l11 lab=vc}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l12 lab=vdd}
 T {load, V_dsat 0.12 V for 0.2 V of V_sd at ss, cold, 1.62 V} 780 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 0 0 0 {name=RL W=1.41 L=6.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 0 0 0 {name=RL W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1080 30 0 0 {name=l14 lab=vc}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l15 lab=vss}
-T {1.68 kOhm sets A0 near 15, same material as RF} 1140 35 0 0 0.2 0.2 {}
+T {1.1 kOhm sets A0 near 13 and damps the input, same material as RF} 1140 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MF L=0.15 W=320 nf=64 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,13 +81,13 @@ C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=RF W=1.41 L=8.13 model=res_high
 C {devices/lab_pin.sym} 0 290 0 0 {name=l31 lab=in}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l32 lab=out}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l33 lab=vss}
-T {2.15 kOhm for 66 dBOhm with A0 near 15} 60 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 320 0 0 {name=MCL L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {2.15 kOhm for 66 dBOhm with A0 near 13} 60 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 320 0 0 {name=MCL L=0.15 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 290 0 0 {name=l34 lab=in}
 C {devices/lab_pin.sym} 340 320 0 0 {name=l35 lab=in}
 C {devices/lab_pin.sym} 380 350 0 0 {name=l36 lab=out}
-C {devices/lab_pin.sym} 380 320 0 0 {name=l37 lab=vss}
-T {overload clamp, off below 0.3 V across RF} 420 355 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 380 320 0 0 {name=l37 lab=out}
+T {overload clamp, own p-well on out; off to 100 uA, 1 mA near 0.6 V} 420 355 0 0 0.2 0.2 {}

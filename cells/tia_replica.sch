@@ -67,36 +67,36 @@ C {devices/lab_pin.sym} 340 160 0 0 {name=l22 lab=vblsr}
 C {devices/lab_pin.sym} 380 190 0 0 {name=l23 lab=out}
 C {devices/lab_pin.sym} 380 160 0 0 {name=l24 lab=vdd}
 T {1 of 8 fingers} 420 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 160 0 0 {name=RL0 W=1.41 L=6.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 160 0 0 {name=RL0 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 130 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 720 190 0 0 {name=l26 lab=rl_1}
 C {devices/lab_pin.sym} 700 160 0 0 {name=l27 lab=vss}
 T {8 core RL units in series} 780 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 160 0 0 {name=RL1 W=1.41 L=6.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 160 0 0 {name=RL1 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 130 0 0 {name=l28 lab=rl_1}
 C {devices/lab_pin.sym} 1080 190 0 0 {name=l29 lab=rl_2}
 C {devices/lab_pin.sym} 1060 160 0 0 {name=l30 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=RL2 W=1.41 L=6.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=RL2 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l31 lab=rl_2}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l32 lab=rl_3}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l33 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 360 320 0 0 {name=RL3 W=1.41 L=6.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 360 320 0 0 {name=RL3 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 290 0 0 {name=l34 lab=rl_3}
 C {devices/lab_pin.sym} 360 350 0 0 {name=l35 lab=rl_4}
 C {devices/lab_pin.sym} 340 320 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 720 320 0 0 {name=RL4 W=1.41 L=6.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 320 0 0 {name=RL4 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 290 0 0 {name=l37 lab=rl_4}
 C {devices/lab_pin.sym} 720 350 0 0 {name=l38 lab=rl_5}
 C {devices/lab_pin.sym} 700 320 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1080 320 0 0 {name=RL5 W=1.41 L=6.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 320 0 0 {name=RL5 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 290 0 0 {name=l40 lab=rl_5}
 C {devices/lab_pin.sym} 1080 350 0 0 {name=l41 lab=rl_6}
 C {devices/lab_pin.sym} 1060 320 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=RL6 W=1.41 L=6.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=RL6 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 450 0 0 {name=l43 lab=rl_6}
 C {devices/lab_pin.sym} 0 510 0 0 {name=l44 lab=rl_7}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 360 480 0 0 {name=RL7 W=1.41 L=6.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 360 480 0 0 {name=RL7 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 450 0 0 {name=l46 lab=rl_7}
 C {devices/lab_pin.sym} 360 510 0 0 {name=l47 lab=vc}
 C {devices/lab_pin.sym} 340 480 0 0 {name=l48 lab=vss}
@@ -305,3 +305,12 @@ C {devices/lab_pin.sym} 700 1760 0 0 {name=l158 lab=test_en_b}
 C {devices/lab_pin.sym} 740 1790 0 0 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 740 1760 0 0 {name=l160 lab=vss}
 T {grounds the input loop while disabled} 780 1795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1760 0 0 {name=MCL L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1100 1730 0 0 {name=l161 lab=iin}
+C {devices/lab_pin.sym} 1060 1760 0 0 {name=l162 lab=iin}
+C {devices/lab_pin.sym} 1100 1790 0 0 {name=l163 lab=out}
+C {devices/lab_pin.sym} 1100 1760 0 0 {name=l164 lab=out}
+T {1 of the core clamp's 8 fingers} 1140 1795 0 0 0.2 0.2 {}
