@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := tia_core tia_replica bias_tree test_dac comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac loop noise dc dac power selftest recovery
+BENCHES := ac loop noise dc dac power selftest recovery op
 
 .PHONY: all netlists cosim check-tools sim test unit signoff pending clean
 
@@ -34,10 +34,15 @@ cosim: build/cosim/selftest_cosim.so
 build/cosim/selftest_cosim.so: rtl/selftest_seq.sv rtl/selftest_cosim.sv scripts/build_cosim.sh
 	@scripts/build_cosim.sh build/cosim
 
-# run every bench at typical
+# run every bench at typical and print the rows
 sim: netlists cosim
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench"; signoff sim signoff/tundra.toml $$bench --corner tt_027C_1v80 || exit 1; \
+	done
+	@echo "== results at tt_027C_1v80, schematic"
+	@head -n 2 build/signoff/tundra.sim.ac/spec/table.md
+	@for bench in $(BENCHES); do \
+	  if [ -f build/signoff/tundra.sim.$$bench/spec/table.md ]; then tail -n +3 build/signoff/tundra.sim.$$bench/spec/table.md; fi; \
 	done
 
 # run what CI runs
