@@ -2,7 +2,6 @@
 
 .include lib/fixture.spice
 .include ../netlist/tundra_rx.spice
-.param iphoto=0
 
 * supply and reference
 vsupply source 0 {vdd}
@@ -10,36 +9,95 @@ rsupply source vdd 1
 xreference vdd iref reference
 
 * dc photocurrent and package
-ipd vdd junction {iphoto}
+ipd vdd junction 0
 xpd vdd anode junction photodiode
 xpackage anode in 0 package
 
-* receiver in normal mode
+* receiver with mode and code sources
 vtest test_en 0 0
 vstrobe cmp_strobe 0 0
 vcode code 0 0
 xrx in out iref code code code code test_en cmp_strobe above_hi above_lo vdd 0 tundra_rx
 cload out 0 0.2p
+.csparam supply = {vdd}
 
 .control
 set num_threads=1
+
+* solve the dark point in normal mode
+* Old op plots are destroyed before each op, so that v(in) is found only when
+* that operating point converged.
+setplot const
+let vin_dark = -1
+let vout_dark = -1
 op
-let vin = v(in)
-let vout = v(out)
-let vvc = v(xrx.vc)
-let load_vsd = v(vdd) - v(xrx.vc)
-let sink_vds = v(xrx.xcore.fs)
-let cascode_vds = v(xrx.vc) - v(xrx.xcore.nc)
-let input_vds = v(xrx.xcore.nc)
-let supply_ma = -i(vsupply) * 1e3
-echo "vin = $&vin"
-echo "vout = $&vout"
-echo "vc = $&vvc"
-echo "load_vsd = $&load_vsd"
-echo "sink_vds = $&sink_vds"
-echo "cascode_vds = $&cascode_vds"
-echo "input_vds = $&input_vds"
-echo "supply_ma = $&supply_ma"
-print @m.xrx.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xrx.xcore.xmp.msky130_fd_pr__pfet_01v8[id] @m.xrx.xcore.xmn.msky130_fd_pr__nfet_01v8[id] @m.xrx.xcore.xmls.msky130_fd_pr__pfet_01v8[id] @m.xrx.xcore.xmf.msky130_fd_pr__nfet_01v8[id] v(xrx.vbc) v(xrx.vbn) v(xrx.vbp) v(xrx.vbls) v(iref) @m.xrx.xbias.xmpm.msky130_fd_pr__pfet_01v8[id]
+let const.vin_dark = v(in)
+let const.vout_dark = v(out)
+
+* report the core and bias tree margins
+* A PMOS margin is V_sd - |V_dsat|, since the model reports both as positive.
+if const.vin_dark gt 0
+  let vin_mv = v(in) * 1e3
+  let vout_mv = v(out) * 1e3
+  let vc_mv = v(xrx.vc) * 1e3
+  let supply_ma = -i(vsupply) * 1e3
+  let load_margin_mv = (@m.xrx.xcore.xmp.msky130_fd_pr__pfet_01v8[vds] - @m.xrx.xcore.xmp.msky130_fd_pr__pfet_01v8[vdsat]) * 1e3
+  let sink_margin_mv = (@m.xrx.xcore.xmn.msky130_fd_pr__nfet_01v8[vds] - @m.xrx.xcore.xmn.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+  let cascode_margin_mv = (@m.xrx.xcore.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xrx.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+  let input_margin_mv = (@m.xrx.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xrx.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+  let mlsb_margin_mv = (@m.xrx.xbias.xmlsb.msky130_fd_pr__pfet_01v8[vds] - @m.xrx.xbias.xmlsb.msky130_fd_pr__pfet_01v8[vdsat]) * 1e3
+  let mn1_margin_mv = (@m.xrx.xbias.xmn1.msky130_fd_pr__nfet_01v8[vds] - @m.xrx.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+  let mn2_margin_mv = (@m.xrx.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xrx.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+  let mn3_margin_mv = (@m.xrx.xbias.xmn3.msky130_fd_pr__nfet_01v8[vds] - @m.xrx.xbias.xmn3.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+  let vbls_mv = v(xrx.vbls) * 1e3
+  let ls_ua = @m.xrx.xcore.xmls.msky130_fd_pr__pfet_01v8[id] * 1e6
+  echo "vin_mv = $&vin_mv"
+  echo "vout_mv = $&vout_mv"
+  echo "vc_mv = $&vc_mv"
+  echo "supply_ma = $&supply_ma"
+  echo "load_margin_mv = $&load_margin_mv"
+  echo "sink_margin_mv = $&sink_margin_mv"
+  echo "cascode_margin_mv = $&cascode_margin_mv"
+  echo "input_margin_mv = $&input_margin_mv"
+  echo "mlsb_margin_mv = $&mlsb_margin_mv"
+  echo "mn1_margin_mv = $&mn1_margin_mv"
+  echo "mn2_margin_mv = $&mn2_margin_mv"
+  echo "mn3_margin_mv = $&mn3_margin_mv"
+  echo "vbls_mv = $&vbls_mv"
+  echo "level_shift_ua = $&ls_ua"
+end
+
+* add 1 uA of photocurrent for the forward gain
+* The output stage's own resistance carries the current through Rf here, so
+* this gain reads below the loop bench's probe at the gate of M1.
+setplot const
+destroy all
+let vin_lit = -1
+let vout_lit = -1
+alter ipd dc = 1u
+op
+let const.vin_lit = v(in)
+let const.vout_lit = v(out)
+alter ipd dc = 0
+let step = const.vin_lit - const.vin_dark
+if const.vin_lit gt 0 and const.vin_dark gt 0 and abs(step) gt 1e-6
+  let a0 = -(const.vout_lit - const.vout_dark) / step
+  echo "a0 = $&a0"
+end
+
+* switch the DAC on at code 15
+setplot const
+destroy all
+let vin_test = -1
+alter vtest dc = $&supply
+alter vcode dc = $&supply
+op
+let const.vin_test = v(in)
+if const.vin_test gt 0
+  let switch_margin_mv = (@m.xrx.xdac.xmsw.msky130_fd_pr__nfet_01v8[vds] - @m.xrx.xdac.xmsw.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+  let switch_vds_mv = @m.xrx.xdac.xmsw.msky130_fd_pr__nfet_01v8[vds] * 1e3
+  echo "switch_margin_mv = $&switch_margin_mv"
+  echo "switch_vds_mv = $&switch_vds_mv"
+end
 .endc
 .end

@@ -20,17 +20,49 @@ vcode code 0 0
 xrx in out iref code code code code test_en cmp_strobe above_hi above_lo vdd 0 tundra_rx
 cload out 0 0.2p
 
+.save v(vdd) i(vsupply) v(xrx.vbp) v(xrx.vbc) v(xrx.vbn) v(xrx.vbls)
+
 .control
 set num_threads=1
-tran 1n 2u 0 1n
+tran 1n 1u 0 1n
 
-* average over the last 200 ns, after every bias line has settled
-let total_mw = -1
-meas tran supply_avg avg i(vsupply) from=1.8u to=2u
-let total_mw = -supply_avg * vdd * 1e3
-meas tran vout_end avg v(out) from=1.8u to=2u
-if total_mw > 0
-  echo "total_mw = $&total_mw"
+* average two windows at the end
+* The bench reference hangs on the same supply, so its 25 uA is counted.
+let power_mw = -v(vdd) * i(vsupply) * 1e3
+let early_mw = -1
+let late_mw = -1
+let vbp_early = -1
+let vbp_late = -1
+let vbc_early = -1
+let vbc_late = -1
+let vbn_early = -1
+let vbn_late = -1
+let vbls_early = -1
+let vbls_late = -1
+meas tran early_mw avg power_mw from=0.8u to=0.9u
+meas tran late_mw avg power_mw from=0.9u to=1u
+meas tran vbp_early avg v(xrx.vbp) from=0.8u to=0.9u
+meas tran vbp_late avg v(xrx.vbp) from=0.9u to=1u
+meas tran vbc_early avg v(xrx.vbc) from=0.8u to=0.9u
+meas tran vbc_late avg v(xrx.vbc) from=0.9u to=1u
+meas tran vbn_early avg v(xrx.vbn) from=0.8u to=0.9u
+meas tran vbn_late avg v(xrx.vbn) from=0.9u to=1u
+meas tran vbls_early avg v(xrx.vbls) from=0.8u to=0.9u
+meas tran vbls_late avg v(xrx.vbls) from=0.9u to=1u
+
+* report only once every bias line has settled
+let measured = early_mw gt 0 and late_mw gt 0 and vbp_late gt 0 and vbc_late gt 0 and vbn_late gt 0 and vbls_late gt 0
+let measured = measured and vbp_early gt 0 and vbc_early gt 0 and vbn_early gt 0 and vbls_early gt 0
+if measured
+  let drift_mv = 1e3 * max(abs(vbp_late - vbp_early), abs(vbc_late - vbc_early))
+  let drift_mv = max(drift_mv, 1e3 * max(abs(vbn_late - vbn_early), abs(vbls_late - vbls_early)))
+  let power_drift_pct = 100 * abs(late_mw / early_mw - 1)
+  echo "bias_drift_mv = $&drift_mv"
+  echo "power_drift_pct = $&power_drift_pct"
+  if drift_mv lt 1 and power_drift_pct lt 0.1
+    let total_mw = late_mw
+    echo "total_mw = $&total_mw"
+  end
 end
 .endc
 .end

@@ -1,0 +1,176 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in
+it, working concrete cases at the worst corner. Each fault they could show is
+listed here with its fix and the test or run that covers it. Findings 11 to 17
+come from a second reading of the first netlists and waveforms, and case O1
+from a third reading of the plan on overload. A finding whose test belongs to
+later work is marked pending, and its row or part stands in signoff/pending.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 1
+     - The DC stack has no room at ss_n40C_1v62: the cascode node needs 1.55
+       to 1.65 V with a follower whose body is on ground, and the follower's
+       sink is squeezed at full scale at ss_125C_1v62.
+     - serious
+     - The follower sits in its own p-well with its body on its source, and a
+       level-shift resistor carries a PMOS current from the output down to the
+       follower source.
+     - The op bench prints the margins of the load, sink, cascode and input
+       device, and the linearity row runs at every corner.
+   * - 2
+     - A0 rested on the PMOS load's output resistance, which changes several
+       times over corners and supply, so the response's Q followed it.
+     - serious
+     - A res_high_po load resistor at the cascode node sets A0, in the same
+       material as Rf.
+     - The loop bench prints a0 and the phase margin at every corner, and the
+       peaking and phase_margin rows run at every corner.
+   * - 3
+     - The bandwidth at ss_125C_1v62 falls below 350 MHz for a design aimed
+       only at the limit.
+     - serious
+     - Typical is designed near 590 MHz with a stage gain-bandwidth above
+       11 GHz, and the inductor is chosen from a sweep.
+     - The bandwidth row at every corner, and the inductor sweep that the ac
+       bench prints at every corner (bw_mhz_lNN and peaking_db_lNN).
+   * - 4
+     - A threshold replica of M1 alone moves differently from the core, so
+       the window fails at ff_125C_1v98 and ss_n40C_1v62.
+     - serious
+     - Two 1/8 replicas of the whole core, each closed through its own Rf and
+       fed 3.5 or 11.5 units of current.
+     - The selftest rows at every corner with 5 samples, and the
+       replica_phase_margin row.
+   * - 5
+     - Comparator inputs at 0.3 to 0.75 V leave an NMOS pair below threshold
+       and a PMOS pair off.
+     - serious
+     - The comparators judge the cascode nodes (1.0 to 1.45 V) through an
+       NMOS-input preamplifier.
+     - The selftest bench prints each comparator's input difference at each
+       decision.
+   * - 6
+     - A 1 MOhm bench reference loses 2 to 6% of iref at the iref pin.
+     - serious
+     - The bench reference has 100 MOhm of output resistance.
+     - The dac_accuracy row.
+   * - 7
+     - The DAC's idac copy and a PMOS input switch have no room at
+       ss_n40C_1v62, and a 1% unit sigma leaves no room in 5%.
+     - serious
+     - Cascoded reference and idac copy, an nfet input switch in its own
+       p-well, unit sources of 50 um2.
+     - The dac_accuracy row with 30 samples, and the code-15 margins that the
+       dac bench prints.
+   * - 8
+     - The four-code self-test cannot see bit 0 or bit 1.
+     - moderate
+     - The claim is narrowed to the signal path, gain errors above about 25%,
+       bits 2 and 3 and both comparators. Bits 0 and 1 are covered by the dac
+       bench.
+     - Pending: the sequencer bench around the model runs a dead bit 2 and a
+       dead bit 0.
+   * - 9
+     - A transient DAC bench would take 31 minutes of CI.
+     - moderate
+     - The dac bench is DC, one operating point a code.
+     - CI's run time, recorded in the README.
+   * - 10
+     - The noise budget's split was wrong, though its total held.
+     - moderate
+     - Budget corrected.
+     - The noise row at every corner.
+
+First landing review
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 11
+     - The test DAC collapses at ss_n40C_1v62 (code 15 gives 55.9 uA)
+       because the switch and PMOS stack run out of room.
+     - serious
+     - Pending with the corners.
+     - The dac_accuracy row at every corner, and the code-15 margins.
+   * - 12
+     - Peaking rises with supply to 3.3 dB because the loop gain followed the
+       PMOS load's V_sd.
+     - serious
+     - The load resistor now dominates the cascode node (see the design
+       notes). The crossings at 1.98 V and 1.62 V are pending.
+     - The peaking row at every corner, and the crossings run.
+   * - 13
+     - The overload clamp did not clamp: the input reached 1.72 V at 1 mA.
+     - serious
+     - A 32 um clamp in its own p-well with its body on the output (see the
+       design notes and case O1).
+     - The recovery bench at every corner, printing in_peak_v, and the
+       linearity row.
+   * - 14
+     - The level-shift mirror has no room at ss_n40C_1v62.
+     - moderate
+     - Pending with the corners.
+     - The op bench prints the margins of the bias tree's mirrors.
+   * - 15
+     - A whole-receiver transient stalled when test_en rose with the supply.
+     - moderate
+     - The selftest bench holds reset low, and so test_en, while the supply
+       ramps.
+     - The selftest and power benches start from a supply ramp; run times
+       are in the README.
+   * - 16
+     - The comparator's strobe kicks vc after its decision.
+     - moderate
+     - None needed while the kick falls after the decision.
+     - The selftest bench prints each comparator's input difference exactly
+       at the strobe's rising edge.
+   * - 17
+     - Two check decks named machine paths and an ideal sink.
+     - moderate
+     - Removed. The configuration's own dac and selftest benches replace
+       them.
+     - The dac and selftest benches.
+
+Overload review
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - O1
+     - With no clamp, a 1 mA, 10 ns pulse drives the input to about 2 V, and
+       Rf alone discharges 2.6 pF afterwards, so recovery takes more than
+       5 ns and sustained overload pushes M1's gate beyond the supply.
+     - serious
+     - A clamp across Rf, off to 100 uA at every corner and conducting at
+       1 mA, placed before layout. The follower's sink carries about 3 mA at
+       tt, more than 1 mA plus the level-shift current.
+     - The recovery bench at every corner (t_ns, in_peak_v) and the
+       linearity row at every corner. Recovery stays a listed miss where it
+       exceeds 5 ns.
