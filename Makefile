@@ -7,8 +7,9 @@ CELLS := tia_core tia_replica bias_tree test_dac comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac loop noise dc dac power selftest recovery op
+CORNERS := tt_027C_1v80 ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
-.PHONY: all netlists cosim check-tools sim test unit signoff pending clean
+.PHONY: all netlists cosim check-tools sim test unit signoff headroom pending clean
 
 all: sim
 
@@ -46,7 +47,7 @@ sim: netlists cosim
 	done
 
 # run what CI runs
-test: netlists cosim unit signoff pending
+test: netlists cosim unit signoff headroom pending
 
 unit:
 	@echo "== measurement tests"
@@ -56,6 +57,14 @@ signoff:
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+# print the operating-point report at every corner
+# No locked row reads these margins, so signoff run leaves the bench out.
+headroom: netlists
+	@for corner in $(CORNERS); do \
+	  echo "== operating point at $$corner"; \
+	  signoff sim signoff/tundra.toml op --corner $$corner --samples 0 | grep '^op ' || exit 1; \
 	done
 
 pending:

@@ -38,3 +38,47 @@ ss_n40C_1v62 from 398 MHz to 308 MHz. The output floor during overload is set
 by the level-shift resistor, which carries the level-shift current and the
 1 mA together, so the input cannot come down to its normal level through a
 clamp to the output.
+
+Second loop crossing with a large inductor
+------------------------------------------
+
+Once the loop bench judged every unity crossing instead of the first, the
+core's phase margin at ff_n40C_1v98 fell from 79 to 50.6 degrees. The chip
+inductor resonates with the pad and the gate capacitance near 1.5 GHz, where
+the gate node's impedance peaks, and the loop gain rises back through unity
+there. With 33 nH the margin is 45.7 degrees at ff_n40C_1v98 and 51.5 degrees
+at tt_027C_1v80. The inductor stays at 27 nH, which holds 50.1 degrees in the
+worst mismatch sample of the signoff run. 22 nH would give 59 degrees but
+costs 7 MHz at ss_n40C_1v62, where the bandwidth row has only 3% to spare in
+its worst sample. Both margins depend on the headroom of the PMOS load at
+ss_n40C_1v62, which is listed in signoff/pending.
+
+Test DAC reference copy
+-----------------------
+
+The DAC's code 0 first read -0.44 uA at tt_027C_1v80 (7% of a unit). The
+bench took its baseline in normal mode, so the core's own shift when test mode
+turned on was read as DAC current through Rf at the held input. The bench now
+reads each code at the input switch's drain with test mode on throughout, and
+code 0 reads 5 pA.
+
+The remaining systematic error (1.4% at tt_027C_1v80, 2.5% at ff_n40C_1v98)
+came from the bias tree's copy of the reference for the DAC. Its master runs
+in deep triode as the lower half of a self-cascode, so the copy follows the
+voltage at its cascode's source, and the DAC's follower held idac 0.34 V above
+the iref pin. The follower MF now sits in its own p-well with its body on its
+source, which brings idac close to the iref pin. The systematic error is 0.65%
+at tt_027C_1v80 and the worst of 30 samples is 4.29% at ff_n40C_1v98.
+
+The input switch was 18 um wide and saturated at ss_n40C_1v62 with 107 mV
+across it. At 36 um it drops 28 mV there, which costs about 2 MHz of bandwidth
+at tt_027C_1v80 through its junctions on the input node.
+
+Power bench printed no figure
+-----------------------------
+
+The power bench printed no total_mw, because ``vdd`` in an ngspice control
+block names the node's waveform, not the supply parameter, so the result was a
+vector and failed its validity test. The supply now comes from a ``.csparam``,
+and the figure is printed only when every bias line and the power have settled
+between the last two 100 ns windows (8.40 mW at tt_027C_1v80).
