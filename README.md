@@ -28,8 +28,8 @@ sets `pass` when all four decisions match, then raises `done`.
 ## Results
 
 Every figure below comes from the schematic netlists, simulated by
-`signoff run signoff/tundra.toml` (the run of 2026-12-22 on this commit's
-sources, 5 mismatch samples at each corner and 30 for the DAC). The worst
+`signoff run signoff/tundra.toml` inside `.ci/run` on a clean clone (the run
+of 2026-12-22 on this commit's sources, 5 mismatch samples at each corner and 30 for the DAC). The worst
 value over all corners and samples is given with the place where it fell. No
 layout exists yet, so no figure comes from an extracted netlist.
 
@@ -105,20 +105,22 @@ CI runs `.ci/run`, which installs its packages and calls `make test`.
 ## Run times
 
 The times below are wall-clock times of one ngspice run (single thread) in the
-signoff run named above, on an 8-core machine.
+signoff run of `.ci/run` on a clean clone of this commit's sources, on an
+8-core machine.
 
 | Bench | Runs | Mean | Longest | Total |
 |---|---|---|---|---|
-| ac (with the inductor sweep) | 26 | 2.5 s | 3.1 s | 64 s |
-| loop | 25 | 5.7 s | 10.2 s | 142 s |
-| noise | 25 | 1.0 s | 1.5 s | 25 s |
-| dc | 25 | 6.1 s | 17.9 s | 153 s |
-| dac | 150 | 4.8 s | 9.9 s | 721 s |
-| power | 1 | 4.0 s | 4.0 s | 4 s |
-| selftest | 26 | 20.5 s | 23.9 s | 532 s |
-| recovery | 5 | 14.4 s | 15.9 s | 72 s |
+| ac (with the inductor sweep) | 26 | 2.5 s | 3.2 s | 66 s |
+| loop | 25 | 6.1 s | 12.4 s | 153 s |
+| noise | 25 | 1.1 s | 1.6 s | 28 s |
+| dc | 25 | 6.3 s | 17.1 s | 158 s |
+| dac | 150 | 6.1 s | 12.8 s | 914 s |
+| power | 1 | 3.8 s | 3.8 s | 4 s |
+| selftest | 26 | 21.0 s | 33.0 s | 546 s |
+| recovery | 5 | 12.8 s | 13.0 s | 64 s |
 
-The spec check of that run took 221 s on 8 cores. CI_TOTAL_PLACEHOLDER
+The spec check of that run took 248 s on 8 cores, and the whole of `.ci/run`
+on a clean clone took 271 s.
 
 ## Layout of the repository
 
