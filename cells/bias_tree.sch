@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 380 130 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 340 160 0 0 {name=l22 lab=pm}
 C {devices/lab_pin.sym} 380 190 0 0 {name=l23 lab=pm}
 C {devices/lab_pin.sym} 380 160 0 0 {name=l24 lab=vdd}
-T {pmos master, 25 uA} 420 195 0 0 0.2 0.2 {}
+T {pmos master, 43 uA at tt} 420 195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 160 0 0 {name=PBC L=1 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 740 130 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 700 160 0 0 {name=l26 lab=pm}
 C {devices/lab_pin.sym} 740 190 0 0 {name=l27 lab=vbc}
 C {devices/lab_pin.sym} 740 160 0 0 {name=l28 lab=vdd}
-T {25 uA for vbc} 780 195 0 0 0.2 0.2 {}
+T {42 uA for vbc at tt} 780 195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 160 0 0 {name=PBN L=1 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 1100 130 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 1060 160 0 0 {name=l30 lab=pm}
 C {devices/lab_pin.sym} 1100 190 0 0 {name=l31 lab=vbn}
 C {devices/lab_pin.sym} 1100 160 0 0 {name=l32 lab=vdd}
-T {15.6 uA, one 128th of the follower sink} 1140 195 0 0 0.2 0.2 {}
+T {24 uA at tt, one 128th of the follower sink} 1140 195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=MPB L=0.35 W=15 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 20 290 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l34 lab=vbp}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l35 lab=vbp}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l36 lab=vdd}
-T {3 of the load's 56 fingers, 467 uA in the core} 60 355 0 0 0.2 0.2 {}
+T {3 of the load's 56 fingers, 0.74 mA in the core at tt} 60 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 320 0 0 {name=MLSB L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 380 290 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 340 320 0 0 {name=l38 lab=vbls}
 C {devices/lab_pin.sym} 380 350 0 0 {name=l39 lab=vbls}
 C {devices/lab_pin.sym} 380 320 0 0 {name=l40 lab=vdd}
-T {1/24 of the level-shift source, 600 uA} 420 355 0 0 0.2 0.2 {}
+T {1/24 of the level-shift source, 0.94 mA at tt} 420 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 320 0 0 {name=MNB L=0.5 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=nc}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {48 x 5 um, about 2.3 uA/um for low V_gs and 11 GHz stage GBW} 60 35 0 0 0.2 0.2 {}
+T {48 x 5 um, 5 uA/um at tt keeps V_gs low} 60 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M2 L=0.15 W=64 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 740 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=vbp}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l11 lab=vc}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l12 lab=vdd}
-T {load, V_dsat 0.12 V for 0.2 V of V_sd at ss, cold, 1.62 V} 780 35 0 0 0.2 0.2 {}
+T {load, 0.74 mA at tt, 42 mV above V_dsat at ss_n40C_1v62} 780 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1080 0 0 0 {name=RL W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1080 30 0 0 {name=l14 lab=vc}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 380 130 0 0 {name=l20 lab=fs}
 C {devices/lab_pin.sym} 340 160 0 0 {name=l21 lab=vbn}
 C {devices/lab_pin.sym} 380 190 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 380 160 0 0 {name=l23 lab=vss}
-T {2 mA sink, V_dsat 0.23 V at ss, hot, absorbs 1 mA of overload} 420 195 0 0 0.2 0.2 {}
+T {3.0 mA sink at tt, takes 1 mA of overload with the level shift} 420 195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 160 0 0 {name=MLS L=0.5 W=48 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -71,12 +71,12 @@ C {devices/lab_pin.sym} 740 130 0 0 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 700 160 0 0 {name=l25 lab=vbls}
 C {devices/lab_pin.sym} 740 190 0 0 {name=l26 lab=out}
 C {devices/lab_pin.sym} 740 160 0 0 {name=l27 lab=vdd}
-T {0.6 mA level-shift current} 780 195 0 0 0.2 0.2 {}
+T {0.94 mA level-shift current at tt} 780 195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1080 160 0 0 {name=RLS W=5.73 L=2.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 130 0 0 {name=l28 lab=out}
 C {devices/lab_pin.sym} 1080 190 0 0 {name=l29 lab=fs}
 C {devices/lab_pin.sym} 1060 160 0 0 {name=l30 lab=vss}
-T {200 Ohm, 0.12 V of level shift} 1140 195 0 0 0.2 0.2 {}
+T {200 Ohm, 0.19 V of level shift at tt} 1140 195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=RF W=1.41 L=8.13 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l31 lab=in}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l32 lab=out}
