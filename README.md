@@ -110,17 +110,17 @@ signoff run of `.ci/run` on a clean clone of this commit's sources, on an
 
 | Bench | Runs | Mean | Longest | Total |
 |---|---|---|---|---|
-| ac (with the inductor sweep) | 26 | 2.5 s | 3.2 s | 66 s |
-| loop | 25 | 6.1 s | 12.4 s | 153 s |
-| noise | 25 | 1.1 s | 1.6 s | 28 s |
-| dc | 25 | 6.3 s | 17.1 s | 158 s |
-| dac | 150 | 6.1 s | 12.8 s | 914 s |
-| power | 1 | 3.8 s | 3.8 s | 4 s |
-| selftest | 26 | 21.0 s | 33.0 s | 546 s |
-| recovery | 5 | 12.8 s | 13.0 s | 64 s |
+| ac (with the inductor sweep) | 26 | 3.0 s | 4.5 s | 78 s |
+| loop | 25 | 7.3 s | 12.2 s | 182 s |
+| noise | 25 | 1.2 s | 2.0 s | 30 s |
+| dc | 25 | 7.2 s | 21.0 s | 180 s |
+| dac | 150 | 5.5 s | 12.3 s | 820 s |
+| power | 1 | 3.0 s | 3.0 s | 3 s |
+| selftest | 26 | 20.0 s | 21.7 s | 519 s |
+| recovery | 5 | 14.1 s | 16.1 s | 70 s |
 
-The spec check of that run took 248 s on 8 cores, and the whole of `.ci/run`
-on a clean clone took 271 s.
+The spec check of that run took 241 s on 8 cores, and the whole of `.ci/run`
+on a clean clone took 264 s.
 
 ## Layout of the repository
 
