@@ -59,12 +59,15 @@ signoff:
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
-# print the operating-point report at every corner
-# No locked row reads these margins, so signoff run leaves the bench out.
+# check the operating-point margins at every corner
+# No locked row reads these margins, so signoff run leaves the bench out. Every
+# saturated device must keep the stack budget of 50 mV above V_dsat.
 headroom: netlists
 	@for corner in $(CORNERS); do \
 	  echo "== operating point at $$corner"; \
-	  signoff sim signoff/tundra.toml op --corner $$corner --samples 0 | grep '^op ' || exit 1; \
+	  report=$$(signoff sim signoff/tundra.toml op --corner $$corner --samples 0 | grep '^op ') || exit 1; \
+	  echo "$$report"; \
+	  echo "$$report" | awk '{ if (match($$0, /worst_margin_mv=-?[0-9.]+/)) { value = substr($$0, RSTART + 16, RLENGTH - 16) + 0; if (value >= 50) exit 0; print "headroom below 50 mV: " value " mV"; exit 1 } print "no worst_margin_mv in the report"; exit 1 }' || exit 1; \
 	done
 
 pending:

@@ -46,9 +46,17 @@ if const.vin_dark gt 0
   let cascode_margin_mv = (@m.xrx.xcore.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xrx.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
   let input_margin_mv = (@m.xrx.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xrx.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
   let mlsb_margin_mv = (@m.xrx.xbias.xmlsb.msky130_fd_pr__pfet_01v8[vds] - @m.xrx.xbias.xmlsb.msky130_fd_pr__pfet_01v8[vdsat]) * 1e3
-  let mn1_margin_mv = (@m.xrx.xbias.xmn1.msky130_fd_pr__nfet_01v8[vds] - @m.xrx.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-  let mn2_margin_mv = (@m.xrx.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xrx.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-  let mn3_margin_mv = (@m.xrx.xbias.xmn3.msky130_fd_pr__nfet_01v8[vds] - @m.xrx.xbias.xmn3.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+  let mn1c_margin_mv = (@m.xrx.xbias.xmn1c.msky130_fd_pr__nfet_01v8[vds] - @m.xrx.xbias.xmn1c.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+  let mn2c_margin_mv = (@m.xrx.xbias.xmn2c.msky130_fd_pr__nfet_01v8[vds] - @m.xrx.xbias.xmn2c.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+  let mn3c_margin_mv = (@m.xrx.xbias.xmn3c.msky130_fd_pr__nfet_01v8[vds] - @m.xrx.xbias.xmn3c.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+  let master_ua = @m.xrx.xbias.xmr.msky130_fd_pr__nfet_01v8[id] * 1e6
+  let copy1_ua = @m.xrx.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] * 1e6
+  let copy2_ua = @m.xrx.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] * 1e6
+  let copy3_ua = @m.xrx.xbias.xmn3.msky130_fd_pr__nfet_01v8[id] * 1e6
+  let copy_error_pct = 100 * max(abs(copy1_ua - master_ua), max(abs(copy2_ua - master_ua), abs(copy3_ua - master_ua))) / master_ua
+  let worst_margin_mv = min(load_margin_mv, min(sink_margin_mv, cascode_margin_mv))
+  let worst_margin_mv = min(worst_margin_mv, min(input_margin_mv, mlsb_margin_mv))
+  let worst_margin_mv = min(worst_margin_mv, min(mn1c_margin_mv, min(mn2c_margin_mv, mn3c_margin_mv)))
   let vbls_mv = v(xrx.vbls) * 1e3
   let ls_ua = @m.xrx.xcore.xmls.msky130_fd_pr__pfet_01v8[id] * 1e6
   echo "vin_mv = $&vin_mv"
@@ -60,9 +68,11 @@ if const.vin_dark gt 0
   echo "cascode_margin_mv = $&cascode_margin_mv"
   echo "input_margin_mv = $&input_margin_mv"
   echo "mlsb_margin_mv = $&mlsb_margin_mv"
-  echo "mn1_margin_mv = $&mn1_margin_mv"
-  echo "mn2_margin_mv = $&mn2_margin_mv"
-  echo "mn3_margin_mv = $&mn3_margin_mv"
+  echo "mn1c_margin_mv = $&mn1c_margin_mv"
+  echo "mn2c_margin_mv = $&mn2c_margin_mv"
+  echo "mn3c_margin_mv = $&mn3c_margin_mv"
+  echo "worst_margin_mv = $&worst_margin_mv"
+  echo "copy_error_pct = $&copy_error_pct"
   echo "vbls_mv = $&vbls_mv"
   echo "level_shift_ua = $&ls_ua"
 end

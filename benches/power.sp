@@ -4,7 +4,8 @@
 .include ../netlist/tundra_rx.spice
 
 * supply ramp and reference
-vsupply source 0 pwl(0 0 200n {vdd})
+vsupply source 0 dc {vdd} pwl(0 0 200n {vdd})
+.csparam supply = {vdd}
 rsupply source vdd 1
 xreference vdd iref reference
 
@@ -20,10 +21,28 @@ vcode code 0 0
 xrx in out iref code code code code test_en cmp_strobe above_hi above_lo vdd 0 tundra_rx
 cload out 0 0.2p
 
-.save v(vdd) i(vsupply) v(xrx.vbp) v(xrx.vbc) v(xrx.vbn) v(xrx.vbls)
+.save v(vdd) i(vsupply) v(xrx.vbp) v(xrx.vbc) v(xrx.vbn) v(xrx.vbls) v(xrx.vc) v(out)
 
 .control
 set num_threads=1
+
+* solve the operating point at full supply
+* The pwl source holds its final value at t = 0 only in the transient, so
+* the operating point is taken with the supply pinned to vdd.
+setplot const
+let op_found = 0
+let op_node = vector(6)
+alter vsupply dc = $&supply
+op
+let const.op_found = 1
+let const.op_node[0] = v(xrx.vbp)
+let const.op_node[1] = v(xrx.vbc)
+let const.op_node[2] = v(xrx.vbn)
+let const.op_node[3] = v(xrx.vbls)
+let const.op_node[4] = v(xrx.vc)
+let const.op_node[5] = v(out)
+
+* ramp the supply from zero
 tran 1n 1u 0 1n
 
 * average two windows at the end
@@ -63,6 +82,25 @@ if measured
     let total_mw = late_mw
     echo "total_mw = $&total_mw"
   end
+end
+
+* compare the ramped state with the operating point
+* A second state of the bias tree or the core would leave a node away from
+* the operating point after the ramp.
+let vc_late = -1
+let out_late = -1
+meas tran vc_late avg v(xrx.vc) from=0.9u to=1u
+meas tran out_late avg v(out) from=0.9u to=1u
+if measured and const.op_found gt 0 and vc_late gt 0 and out_late gt 0
+  let late_node = vector(6)
+  let late_node[0] = vbp_late
+  let late_node[1] = vbc_late
+  let late_node[2] = vbn_late
+  let late_node[3] = vbls_late
+  let late_node[4] = vc_late
+  let late_node[5] = out_late
+  let startup_error_mv = 1e3 * vecmax(abs(late_node - const.op_node))
+  echo "startup_error_mv = $&startup_error_mv"
 end
 .endc
 .end

@@ -37,30 +37,30 @@ C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MN1 L=2 W=12 nf=2 mult=1 model=nf
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 740 -30 0 0 {name=l9 lab=pm}
+C {devices/lab_pin.sym} 740 -30 0 0 {name=l9 lab=n1c}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=iref}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
-T {feeds the pmos master} 780 35 0 0 0.2 0.2 {}
+T {copy of the master, feeds the pmos master} 780 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MN2 L=2 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=l13 lab=vbls}
+C {devices/lab_pin.sym} 1100 -30 0 0 {name=l13 lab=n2c}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=iref}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l16 lab=vss}
-T {feeds the level-shift diode} 1140 35 0 0 0.2 0.2 {}
+T {copy of the master, feeds the level-shift diode} 1140 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MN3 L=2 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 130 0 0 {name=l17 lab=vbp}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l17 lab=n3c}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l18 lab=iref}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 160 0 0 {name=l20 lab=vss}
-T {feeds the load diode} 60 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 160 0 0 {name=MPM L=1 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+T {copy of the master, feeds the load diode} 60 195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 160 0 0 {name=MPM L=1 W=16 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -68,8 +68,8 @@ C {devices/lab_pin.sym} 380 130 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 340 160 0 0 {name=l22 lab=pm}
 C {devices/lab_pin.sym} 380 190 0 0 {name=l23 lab=pm}
 C {devices/lab_pin.sym} 380 160 0 0 {name=l24 lab=vdd}
-T {pmos master, 43 uA at tt} 420 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 160 0 0 {name=PBC L=1 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+T {pmos master, 25 uA, 1.6 uA/um for room at ss_n40C_1v62} 420 195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 160 0 0 {name=PBC L=1 W=28 nf=14 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -77,8 +77,8 @@ C {devices/lab_pin.sym} 740 130 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 700 160 0 0 {name=l26 lab=pm}
 C {devices/lab_pin.sym} 740 190 0 0 {name=l27 lab=vbc}
 C {devices/lab_pin.sym} 740 160 0 0 {name=l28 lab=vdd}
-T {42 uA for vbc at tt} 780 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 160 0 0 {name=PBN L=1 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {7/4 of the master, 44 uA for vbc} 780 195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 160 0 0 {name=PBN L=1 W=16 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -86,8 +86,8 @@ C {devices/lab_pin.sym} 1100 130 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 1060 160 0 0 {name=l30 lab=pm}
 C {devices/lab_pin.sym} 1100 190 0 0 {name=l31 lab=vbn}
 C {devices/lab_pin.sym} 1100 160 0 0 {name=l32 lab=vdd}
-T {24 uA at tt, one 128th of the follower sink} 1140 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=MPB L=0.35 W=15 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
+T {25 uA, one 128th of the follower sink} 1140 195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=MPB L=0.35 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -95,8 +95,8 @@ C {devices/lab_pin.sym} 20 290 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l34 lab=vbp}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l35 lab=vbp}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l36 lab=vdd}
-T {3 of the load's 56 fingers, 0.74 mA in the core at tt} 60 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 320 0 0 {name=MLSB L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {2 of the load's 56 fingers, 0.7 mA in the core} 60 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 320 0 0 {name=MLSB L=0.35 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 380 290 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 340 320 0 0 {name=l38 lab=vbls}
 C {devices/lab_pin.sym} 380 350 0 0 {name=l39 lab=vbls}
 C {devices/lab_pin.sym} 380 320 0 0 {name=l40 lab=vdd}
-T {1/24 of the level-shift source, 0.94 mA at tt} 420 355 0 0 0.2 0.2 {}
+T {1/40 of the level-shift source, 6 uA/um so vbls keeps 0.3 V at ss_n40C_1v62} 420 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 320 0 0 {name=MNB L=0.5 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -261,3 +261,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1120 0 0 {name=CBC W=20 L=20 MF=1 model=ca
 C {devices/lab_pin.sym} 360 1090 0 0 {name=l110 lab=vbc}
 C {devices/lab_pin.sym} 360 1150 0 0 {name=l111 lab=vss}
 T {0.8 pF} 420 1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -200 0 0 {name=MN1C L=0.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 740 -230 0 0 {name=lc11 lab=pm}
+C {devices/lab_pin.sym} 700 -200 0 0 {name=lc12 lab=iref}
+C {devices/lab_pin.sym} 740 -170 0 0 {name=lc13 lab=n1c}
+C {devices/lab_pin.sym} 740 -200 0 0 {name=lc14 lab=vss}
+T {cascode like MRC, 25 uA at every corner} 780 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -200 0 0 {name=MN2C L=0.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1100 -230 0 0 {name=lc21 lab=vbls}
+C {devices/lab_pin.sym} 1060 -200 0 0 {name=lc22 lab=iref}
+C {devices/lab_pin.sym} 1100 -170 0 0 {name=lc23 lab=n2c}
+C {devices/lab_pin.sym} 1100 -200 0 0 {name=lc24 lab=vss}
+T {cascode like MRC, needs 0.2 V at vbls} 1140 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MN3C L=0.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=lc31 lab=vbp}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=lc32 lab=iref}
+C {devices/lab_pin.sym} 20 -170 0 0 {name=lc33 lab=n3c}
+C {devices/lab_pin.sym} 20 -200 0 0 {name=lc34 lab=vss}
+T {cascode like MRC} 60 -165 0 0 0.2 0.2 {}

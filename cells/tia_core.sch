@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 740 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=vbp}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l11 lab=vc}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l12 lab=vdd}
-T {load, 0.74 mA at tt, 42 mV above V_dsat at ss_n40C_1v62} 780 35 0 0 0.2 0.2 {}
+T {load, 0.74 mA at tt, 0.1 V above V_dsat at ss_n40C_1v62} 780 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1080 0 0 0 {name=RL W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1080 30 0 0 {name=l14 lab=vc}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 340 160 0 0 {name=l21 lab=vbn}
 C {devices/lab_pin.sym} 380 190 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 380 160 0 0 {name=l23 lab=vss}
 T {3.0 mA sink at tt, takes 1 mA of overload with the level shift} 420 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 160 0 0 {name=MLS L=0.5 W=48 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 720 160 0 0 {name=MLS L=0.35 W=160 nf=40 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -71,12 +71,12 @@ C {devices/lab_pin.sym} 740 130 0 0 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 700 160 0 0 {name=l25 lab=vbls}
 C {devices/lab_pin.sym} 740 190 0 0 {name=l26 lab=out}
 C {devices/lab_pin.sym} 740 160 0 0 {name=l27 lab=vdd}
-T {0.94 mA level-shift current at tt} 780 195 0 0 0.2 0.2 {}
+T {0.98 mA level-shift current at tt, 40 times its diode} 780 195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1080 160 0 0 {name=RLS W=5.73 L=2.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 130 0 0 {name=l28 lab=out}
 C {devices/lab_pin.sym} 1080 190 0 0 {name=l29 lab=fs}
 C {devices/lab_pin.sym} 1060 160 0 0 {name=l30 lab=vss}
-T {200 Ohm, 0.19 V of level shift at tt} 1140 195 0 0 0.2 0.2 {}
+T {200 Ohm, 0.2 V of level shift at tt} 1140 195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=RF W=1.41 L=8.13 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l31 lab=in}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l32 lab=out}

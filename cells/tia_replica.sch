@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=l18 lab=vbnr}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 160 0 0 {name=l20 lab=vss}
 T {16 of 128 fingers} 60 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 160 0 0 {name=MLS L=0.5 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 360 160 0 0 {name=MLS L=0.35 W=20 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 380 130 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 340 160 0 0 {name=l22 lab=vblsr}
 C {devices/lab_pin.sym} 380 190 0 0 {name=l23 lab=out}
 C {devices/lab_pin.sym} 380 160 0 0 {name=l24 lab=vdd}
-T {1 of 8 fingers} 420 195 0 0 0.2 0.2 {}
+T {5 of the core's 40 fingers} 420 195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 160 0 0 {name=RL0 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 130 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 720 190 0 0 {name=l26 lab=rl_1}

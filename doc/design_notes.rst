@@ -82,3 +82,26 @@ block names the node's waveform, not the supply parameter, so the result was a
 vector and failed its validity test. The supply now comes from a ``.csparam``,
 and the figure is printed only when every bias line and the power have settled
 between the last two 100 ns windows (8.40 mW at tt_027C_1v80).
+
+Bias mirrors without room at ss_n40C_1v62
+-----------------------------------------
+
+The operating-point report showed three faults of the bias tree. The NMOS
+copies of the reference (MN1 to MN3) copied a self-cascoded master without its
+cascode, so they carried 42 to 44 uA instead of 25 uA, and their current moved
+with their drain voltage. The level-shift diode ran at 21 uA/um and needed
+1.51 V of V_sg at ss_n40C_1v62, so vbls sat at 95 mV, MN2 was 78 mV inside
+triode, and the level-shift current fell from 941 uA (tt) to 671 uA. The
+smaller level shift then raised the cascode node, and the PMOS load kept only
+42 mV above V_dsat.
+
+Each copy now has its own cascode, as the master does, and carries 25 uA
+within 3% at every corner. The PMOS diodes were resized for 25 uA. The
+level-shift diode is 4 um at L = 0.35 um and the core's source is 160 um in
+40 fingers, 6 uA/um in both, so vbls stays at 0.32 V at ss_n40C_1v62 and the
+level-shift current holds between 922 and 1031 uA over the five corners. The
+load now keeps 118 mV at ss_n40C_1v62. Without mismatch, the bandwidth at
+ss_n40C_1v62 rose from 387 to 477 MHz, and the worst corner is ss_125C_1v62
+at 440 MHz. The core's phase margin at ff_n40C_1v98 rose from 50.1 to 51.9
+degrees, and the recovery at tt_027C_1v80 went from 5.1 to 5.4 ns, since the
+wider source adds capacitance at the output.

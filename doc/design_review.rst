@@ -110,8 +110,12 @@ First landing review
      - The test DAC collapses at ss_n40C_1v62 (code 15 gives 55.9 uA)
        because the switch and PMOS stack run out of room.
      - serious
-     - Pending with the corners.
-     - The dac_accuracy row at every corner, and the code-15 margins.
+     - The input switch is 36 um wide, and the DAC's follower sits in its
+       own p-well with its body on its source, so the stack keeps its room
+       into 0.78 V at ss_n40C_1v62.
+     - The dac_accuracy row at every corner with 30 samples, the code-15
+       margins that the dac bench prints, and the selftest row at
+       ss_n40C_1v62.
    * - 12
      - Peaking rises with supply to 3.3 dB because the loop gain followed the
        PMOS load's V_sd.
@@ -129,8 +133,15 @@ First landing review
    * - 14
      - The level-shift mirror has no room at ss_n40C_1v62.
      - moderate
-     - Pending with the corners.
-     - The op bench prints the margins of the bias tree's mirrors.
+     - The level-shift diode runs at 6 uA/um (W = 4 um, L = 0.35 um, 25 uA)
+       and the core's source at the same density (160 um, 0.98 mA at tt), so
+       vbls keeps 0.32 V at ss_n40C_1v62. Every NMOS copy of the master is
+       cascoded as the master is, so each carries 25 uA instead of 42 to
+       44 uA.
+     - The operating-point check (`make headroom`, in CI) fails below 50 mV
+       above V_dsat for the load, sink, cascode, input device, level-shift
+       diode and the copies' cascodes, and prints the copies' error against
+       the master.
    * - 15
      - A whole-receiver transient stalled when test_en rose with the supply.
      - moderate
