@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac loop noise dc dac power selftest recovery op
 CORNERS := tt_027C_1v80 ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
-.PHONY: all netlists cosim check-tools sim test unit signoff headroom pending clean
+.PHONY: all netlists cosim check-tools sim test unit signoff headroom pending crossings clean
 
 all: sim
 
@@ -69,6 +69,10 @@ headroom: netlists
 	  echo "$$report"; \
 	  echo "$$report" | awk '{ if (match($$0, /worst_margin_mv=-?[0-9.]+/)) { value = substr($$0, RSTART + 16, RLENGTH - 16) + 0; if (value >= 50) exit 0; print "headroom below 50 mV: " value " mV"; exit 1 } print "no worst_margin_mv in the report"; exit 1 }' || exit 1; \
 	done
+
+# run the benches at the crossings of the supply, temperature and process ranges
+crossings: netlists cosim
+	@$(PYTHON) scripts/crossings.py
 
 pending:
 	@echo "== signoff/pending"

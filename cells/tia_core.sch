@@ -77,11 +77,11 @@ C {devices/lab_pin.sym} 1080 130 0 0 {name=l28 lab=out}
 C {devices/lab_pin.sym} 1080 190 0 0 {name=l29 lab=fs}
 C {devices/lab_pin.sym} 1060 160 0 0 {name=l30 lab=vss}
 T {200 Ohm, 0.2 V of level shift at tt} 1140 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=RF W=1.41 L=8.13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=RF W=1.41 L=8.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l31 lab=in}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l32 lab=out}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l33 lab=vss}
-T {2.15 kOhm for 66 dBOhm with A0 near 13} 60 355 0 0 0.2 0.2 {}
+T {2.2 kOhm, 66.2 dBOhm at tt centres the ZT spread over the corners} 60 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 320 0 0 {name=MCL L=0.15 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

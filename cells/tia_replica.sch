@@ -133,36 +133,36 @@ C {sky130_fd_pr/res_high_po.sym} 360 800 0 0 {name=RLS7 W=5.73 L=2.3 model=res_h
 C {devices/lab_pin.sym} 360 770 0 0 {name=l70 lab=rls_7}
 C {devices/lab_pin.sym} 360 830 0 0 {name=l71 lab=fs}
 C {devices/lab_pin.sym} 340 800 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 720 800 0 0 {name=RF0 W=1.41 L=8.13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 800 0 0 {name=RF0 W=1.41 L=8.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 770 0 0 {name=l73 lab=iin}
 C {devices/lab_pin.sym} 720 830 0 0 {name=l74 lab=rf_1}
 C {devices/lab_pin.sym} 700 800 0 0 {name=l75 lab=vss}
 T {8 core RF units in series} 780 835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 800 0 0 {name=RF1 W=1.41 L=8.13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 800 0 0 {name=RF1 W=1.41 L=8.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 770 0 0 {name=l76 lab=rf_1}
 C {devices/lab_pin.sym} 1080 830 0 0 {name=l77 lab=rf_2}
 C {devices/lab_pin.sym} 1060 800 0 0 {name=l78 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 960 0 0 {name=RF2 W=1.41 L=8.13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 960 0 0 {name=RF2 W=1.41 L=8.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l79 lab=rf_2}
 C {devices/lab_pin.sym} 0 990 0 0 {name=l80 lab=rf_3}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 360 960 0 0 {name=RF3 W=1.41 L=8.13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 360 960 0 0 {name=RF3 W=1.41 L=8.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 930 0 0 {name=l82 lab=rf_3}
 C {devices/lab_pin.sym} 360 990 0 0 {name=l83 lab=rf_4}
 C {devices/lab_pin.sym} 340 960 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 720 960 0 0 {name=RF4 W=1.41 L=8.13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 960 0 0 {name=RF4 W=1.41 L=8.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 930 0 0 {name=l85 lab=rf_4}
 C {devices/lab_pin.sym} 720 990 0 0 {name=l86 lab=rf_5}
 C {devices/lab_pin.sym} 700 960 0 0 {name=l87 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1080 960 0 0 {name=RF5 W=1.41 L=8.13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 960 0 0 {name=RF5 W=1.41 L=8.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 930 0 0 {name=l88 lab=rf_5}
 C {devices/lab_pin.sym} 1080 990 0 0 {name=l89 lab=rf_6}
 C {devices/lab_pin.sym} 1060 960 0 0 {name=l90 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 1120 0 0 {name=RF6 W=1.41 L=8.13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1120 0 0 {name=RF6 W=1.41 L=8.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1090 0 0 {name=l91 lab=rf_6}
 C {devices/lab_pin.sym} 0 1150 0 0 {name=l92 lab=rf_7}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l93 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 360 1120 0 0 {name=RF7 W=1.41 L=8.13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 360 1120 0 0 {name=RF7 W=1.41 L=8.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 1090 0 0 {name=l94 lab=rf_7}
 C {devices/lab_pin.sym} 360 1150 0 0 {name=l95 lab=out}
 C {devices/lab_pin.sym} 340 1120 0 0 {name=l96 lab=vss}

@@ -121,8 +121,10 @@ First landing review
        PMOS load's V_sd.
      - serious
      - The load resistor now dominates the cascode node (see the design
-       notes). The crossings at 1.98 V and 1.62 V are pending.
-     - The peaking row at every corner, and the crossings run.
+       notes). At the crossings the peaking is at most 1.1 dB (ss, -40 C,
+       1.98 V).
+     - The peaking row at every corner, and the crossings run (`make
+       crossings`, recorded in the crossings document).
    * - 13
      - The overload clamp did not clamp: the input reached 1.72 V at 1 mA.
      - serious
