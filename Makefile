@@ -9,13 +9,13 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac loop noise dc dac power selftest recovery op
 CORNERS := tt_027C_1v80 ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
-.PHONY: all netlists cosim check-tools sim test unit signoff headroom pending crossings clean
+.PHONY: all netlists cosim layout layout-picture check-tools sim test unit signoff headroom pending crossings clean
 
 all: sim
 
 # check the tools
 check-tools:
-	@for tool in xschem ngspice verilator signoff $(PYTHON); do \
+	@for tool in xschem ngspice verilator magic signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -f $(XSCHEMRC) || { echo "missing PDK: $(XSCHEMRC) not found (set PDK_ROOT)" >&2; exit 1; }
@@ -29,6 +29,21 @@ build/netlist/%.spice: cells/%.sch | check-tools
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or has no subcircuit" >&2; exit 1; }
 
+# draw the core layout
+# Magic runs every time, because it takes a second and a stale GDS would hide a
+# broken script.
+layout: | check-tools
+	@mkdir -p build/layout
+	@rm -f build/layout/tia_core.gds
+	@echo "drawing tia_core"
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tia_core.tcl </dev/null >build/layout/tia_core.log 2>&1 || { tail -n 20 build/layout/tia_core.log >&2; exit 1; }
+	@test -s build/layout/tia_core.gds || { tail -n 20 build/layout/tia_core.log >&2; echo "magic wrote no build/layout/tia_core.gds" >&2; exit 1; }
+	@grep '^tia_core:' build/layout/tia_core.log
+
+# draw the committed picture of the layout
+layout-picture: layout
+	@$${PYTHON_EXE:-python3} scripts/layout_png.py
+
 # build the sequencer library for d_cosim
 cosim: build/cosim/selftest_cosim.so
 
@@ -36,7 +51,7 @@ build/cosim/selftest_cosim.so: rtl/selftest_seq.sv rtl/selftest_cosim.sv scripts
 	@scripts/build_cosim.sh build/cosim
 
 # run every bench at typical and print the rows
-sim: netlists cosim
+sim: netlists cosim layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench"; signoff sim signoff/tundra.toml $$bench --corner tt_027C_1v80 || exit 1; \
 	done
@@ -47,7 +62,7 @@ sim: netlists cosim
 	done
 
 # run what CI runs
-test: netlists cosim unit signoff headroom pending
+test: netlists cosim layout unit signoff headroom pending
 
 unit:
 	@echo "== measurement tests"
@@ -62,7 +77,7 @@ signoff:
 # check the operating-point margins at every corner
 # No locked row reads these margins, so signoff run leaves the bench out. Every
 # saturated device must keep the stack budget of 50 mV above V_dsat.
-headroom: netlists
+headroom: netlists layout
 	@for corner in $(CORNERS); do \
 	  echo "== operating point at $$corner"; \
 	  report=$$(signoff sim signoff/tundra.toml op --corner $$corner --samples 0 | grep '^op ') || exit 1; \
@@ -71,7 +86,7 @@ headroom: netlists
 	done
 
 # run the benches at the crossings of the supply, temperature and process ranges
-crossings: netlists cosim
+crossings: netlists cosim layout
 	@$(PYTHON) scripts/crossings.py
 
 pending:

@@ -105,3 +105,17 @@ ss_n40C_1v62 rose from 387 to 477 MHz, and the worst corner is ss_125C_1v62
 at 440 MHz. The core's phase margin at ff_n40C_1v98 rose from 50.1 to 51.9
 degrees, and the recovery at tt_027C_1v80 went from 5.1 to 5.4 ns, since the
 wider source adds capacitance at the output.
+
+Bandwidth lost to the drawn core
+--------------------------------
+
+The first clean layout of tia_core gave 512 MHz in the core bench at
+tt_027C_1v80, against 568 MHz for the schematic. The extraction put 82 fF of
+wiring on vc, against 32 fF on in and 36 fF on out, because the cascode node
+joins the drains of M2 and MP, RL and the follower's gate across the width of
+the cell. A run with vc's wiring capacitance taken out of the extracted netlist
+gave 560 MHz, so vc carries most of the loss. Metal 1 on the drain and source
+strips of MP, M2, MLS and MCL now covers only the half under each strip's own
+strap, which lowers the overlap with the other net's strap. The core bench
+then gave 525 MHz at tt_027C_1v80 and at least 402 MHz at ss_125C_1v62 over
+5 mismatch samples (extracted layout).

@@ -18,6 +18,6 @@ xbias iref vbp vbc vbn vbls idac ihi ilo test_en vdd vss bias_tree
 xdac idac code3 code2 code1 code0 test_en in vdd vss test_dac
 
 * estimated routing
-xwires in out vc vc_hi vc_lo vbp vbc vbn vbls vss wire_loads
+xwires vc vc_hi vc_lo vbp vbc vbn vbls vss wire_loads
 
 .ends tundra_rx

@@ -1,10 +1,9 @@
 * estimated wire loads of the top level
 
-* The core's input and output routes are kept short beside the amplifier, and
-* vc runs about 150 um to the comparators. Values assume 0.1 fF/um on met2.
-.subckt wire_loads in out vc vc_hi vc_lo vbp vbc vbn vbls vss
-cwire_in in vss 10f
-cwire_out out vss 15f
+* The drawn core carries its own in and out wiring. vc runs about 150 um to
+* the comparators, and the bias lines from the bias tree. Values assume
+* 0.1 fF/um on met2.
+.subckt wire_loads vc vc_hi vc_lo vbp vbc vbn vbls vss
 cwire_vc vc vss 15f
 cwire_vc_hi vc_hi vss 15f
 cwire_vc_lo vc_lo vss 15f

@@ -1,0 +1,359 @@
+# tia_core layout
+
+# set the device sizes
+set size {
+    M1   {w 240  l 0.15 nf 48}
+    M2   {w 64   l 0.15 nf 16}
+    MP   {w 280  l 0.35 nf 56}
+    MF   {w 320  l 0.15 nf 64}
+    MN   {w 640  l 0.5  nf 128}
+    MLS  {w 160  l 0.35 nf 40}
+    MCL  {w 32   l 0.15 nf 8}
+    RL   {w 1.41 l 4}
+    RLS  {w 5.73 l 2.3}
+    RF   {w 1.41 l 8.3}
+}
+set output build/layout/tia_core
+
+# look up a size
+proc get {device key} {
+    return [dict get $::size $device $key]
+}
+
+# snap to the 5 nm grid
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+# paint a box
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# label a port
+proc pin {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+# stack vias from metal 1 to metal 3
+proc stack {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y - 0.19}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.5}] [expr {$x + 0.2}] [expr {$y + 0.5}]
+    rect via2 [expr {$x - 0.14}] [expr {$y + 0.04}] [expr {$x + 0.14}] [expr {$y + 0.32}]
+}
+
+# work out a transistor's finger grid
+# The offsets below are those of the sky130A generator, which does not report them.
+# A kit that draws its devices differently shows up here as DRC or LVS errors.
+proc measure {name kind} {
+    global g
+    set nf [get $name nf]
+    set l [get $name l]
+    set g($name,kind) $kind
+    set g($name,nf) $nf
+    set g($name,finger) [expr {double([get $name w]) / $nf}]
+    set g($name,pitch) [expr {$l < 0.26 ? 0.48 : $l + 0.29}]
+    set g($name,half) [expr {$nf * $g($name,pitch) / 2.0}]
+    set g($name,ringx) [expr {$g($name,half) + 0.57}]
+    if {$kind eq "nfet"} {
+        set g($name,pad) [expr {$g($name,finger) / 2.0 + 0.16}]
+        set g($name,ringy) [expr {$g($name,finger) / 2.0 + 0.785}]
+        set edge 0.21
+    } else {
+        set g($name,pad) [expr {$g($name,finger) / 2.0 + 0.205}]
+        set g($name,ringy) [expr {$g($name,finger) / 2.0 + 0.83}]
+        set edge 0.265
+    }
+    set g($name,outx) [expr {$g($name,ringx) + $edge}]
+    set g($name,outy) [expr {$g($name,ringy) + $edge}]
+}
+
+# place a transistor with its centre at x y
+proc place {name x y args} {
+    global g
+    set g($name,x) $x
+    set g($name,y) $y
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$g($name,kind)_01v8 \
+        w $g($name,finger) l [get $name l] nf $g($name,nf) {*}$args]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# find a source/drain strip, counted from the left
+proc strip {name k} {
+    global g
+    return [expr {$g($name,x) - $g($name,half) + $k * $g($name,pitch)}]
+}
+
+# join every other strip on metal 2
+# The strap covers the lower (-1) or upper (1) half of the fingers. The
+# generator's strip metal is narrower than a via, so each via gets its own pad.
+proc strap {name parity side} {
+    global g
+    set inner [expr {$g($name,y) + $side * 0.5}]
+    set outer [expr {$g($name,y) + $side * ($g($name,finger) / 2.0 - 0.2)}]
+    set bottom [expr {min($inner, $outer)}]
+    set top [expr {max($inner, $outer)}]
+    for {set k $parity} {$k <= $g($name,nf)} {incr k 2} {
+        set x [strip $name $k]
+        rect m1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
+        rect via1 [expr {$x - 0.13}] [expr {$bottom + 0.03}] [expr {$x + 0.13}] [expr {$top - 0.03}]
+    }
+    rect m2 [expr {[strip $name 0] - 0.16}] $bottom [expr {[strip $name $g($name,nf)] + 0.16}] $top
+}
+
+# drop vias onto a guard ring side
+proc ringvias {name side} {
+    global g
+    set y [expr {$g($name,y) + $side * $g($name,ringy)}]
+    set x1 [expr {[strip $name 0] + 0.3}]
+    set x2 [expr {[strip $name $g($name,nf)] - 0.3}]
+    for {set x $x1} {$x < $x2 - 1.0} {set x [expr {$x + 2.0}]} {
+        set end [expr {min($x + 1.5, $x2)}]
+        rect m1 [expr {$x - 0.03}] [expr {$y - 0.13}] [expr {$end + 0.03}] [expr {$y + 0.13}]
+        rect via1 $x [expr {$y - 0.13}] $end [expr {$y + 0.13}]
+    }
+    rect m2 [expr {[strip $name 0] - 0.16}] [expr {$y - 0.2}] [expr {[strip $name $g($name,nf)] + 0.16}] [expr {$y + 0.2}]
+}
+
+# tie the gate pads to a spine
+# Short gates have their poly contacts on alternate ends, so both rows of pads
+# are joined by a metal 1 spine beside the device.
+proc gates {name side} {
+    global g
+    set x $g($name,x)
+    set y $g($name,y)
+    set spine [expr {$x + $side * ($g($name,outx) + 0.45)}]
+    set first [expr {[strip $name 0] + $g($name,pitch) / 2.0 - 0.1}]
+    set last [expr {[strip $name $g($name,nf)] - $g($name,pitch) / 2.0 + 0.1}]
+    set x1 [expr {min($first, $spine - 0.15)}]
+    set x2 [expr {max($last, $spine + 0.15)}]
+    set low [expr {$y - $g($name,pad) - 0.23}]
+    set high [expr {$y + $g($name,pad) + 0.23}]
+    rect m1 $x1 [expr {$y + $g($name,pad)}] $x2 $high
+    rect m1 $x1 $low $x2 [expr {$y - $g($name,pad)}]
+    rect m1 [expr {$spine - 0.15}] $low [expr {$spine + 0.15}] $high
+    set g($name,spine) $spine
+}
+
+# place a resistor with its centre at x y
+proc resistor {name x y} {
+    global g
+    set w [get $name w]
+    set l [get $name l]
+    set model sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    set cell [magic::gencell_makecell sky130::$model w $w l $l]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+    set g($name,x) $x
+    set g($name,y) $y
+    set g($name,outx) [expr {$w / 2.0 + 0.775}]
+    set g($name,outy) [expr {$l / 2.0 + 2.855}]
+}
+
+# put vias on a resistor head
+# The head lies l/2 to l/2 + 2 um from the centre, at the top (1) or bottom (-1).
+proc head {name side {y1 ""} {y2 ""}} {
+    global g
+    set l [get $name l]
+    set half [expr {[get $name w] / 2.0 - 0.15}]
+    set near [expr {$g($name,y) + $side * ($l / 2.0 + 0.1)}]
+    set far [expr {$g($name,y) + $side * ($l / 2.0 + 1.85)}]
+    set bottom [expr {min($near, $far)}]
+    set top [expr {max($near, $far)}]
+    if {$y1 ne ""} {
+        set bottom [expr {max($bottom, $y1)}]
+        set top [expr {min($top, $y2)}]
+    }
+    rect via1 [expr {$g($name,x) - $half}] $bottom [expr {$g($name,x) + $half}] $top
+    rect m2 [expr {$g($name,x) - $half - 0.03}] [expr {$bottom - 0.03}] [expr {$g($name,x) + $half + 0.03}] [expr {$top + 0.03}]
+}
+
+# draw a deep n-well around a device
+proc isolate {name margin} {
+    global g
+    set dx [expr {$g($name,outx) + $margin + 1.03}]
+    set dy [expr {$g($name,outy) + $margin + 1.03}]
+    box values [um [expr {$g($name,x) - $dx}]] [um [expr {$g($name,y) - $dy}]] \
+        [um [expr {$g($name,x) + $dx}]] [um [expr {$g($name,y) + $dy}]]
+    sky130::deep_nwell_draw
+}
+
+# start the cell
+puts "tia_core: placing devices"
+file mkdir build/layout
+cellname rename (UNNAMED) tia_core
+load tia_core
+drc off
+
+foreach {name kind} {M1 nfet M2 nfet MP pfet MF nfet MN nfet MLS pfet MCL nfet} {
+    measure $name $kind
+}
+set gap 0.6
+
+# The margin keeps the p-well taps clear of the deep n-well's ring.
+set margin 0.47
+set ring [expr {$margin + 1.43}]
+
+# Metal 1 covers only the part of each strip under its own strap, which cuts the
+# wiring capacitance of vc and out by about 30%. The generator calls the even
+# strips drains, so these lists put their metal in the lower or upper half.
+set evenbelow {viadrn +40 viasrc -40}
+set evenabove {viadrn -40 viasrc +40}
+
+# place the follower sink along the bottom
+set x [expr {$g(MN,outx)}]
+place MN $x 0 viagb 100
+
+# place the follower in its own p-well, with the load above it
+set row [expr {$g(MN,outy) + 0.5 + $g(MF,outy) + $ring}]
+set x [expr {$g(MF,outx) + $ring}]
+place MF $x $row viagb 100
+isolate MF $margin
+set y [expr {$row + $g(MF,outy) + $margin + 1.03 + 0.7 + $g(MP,ringy)}]
+place MP $x $y viagb 100 {*}$evenbelow
+
+# place the input device, Rf and the clamp
+set x [expr {$g(MF,x) + $g(MF,outx) + $ring + $gap + $g(M1,outx)}]
+place M1 $x $row viagb 100
+set x [expr {$x + $g(M1,outx) + 0.45 + 0.65 + [get RF w] / 2.0 + 0.775}]
+resistor RF $x [expr {$g(MN,outy) + 0.3 + [get RF l] / 2.0 + 2.855}]
+set x [expr {$x + $g(RF,outx) + $gap + $g(MCL,outx) + $ring}]
+place MCL $x $row viagt 100 {*}$evenabove
+isolate MCL $margin
+
+# place the level shift
+set x [expr {$g(MCL,x) + $g(MCL,outx) + $ring + $gap + [get RLS w] / 2.0 + 0.775}]
+resistor RLS $x [expr {$g(MN,outy) + 0.3 + [get RLS l] / 2.0 + 2.855}]
+set x [expr {$g(MCL,x) - $g(MCL,outx) - $ring + $g(MLS,outx)}]
+set y [expr {$row + $g(MCL,outy) + $margin + 1.03 + 0.7 + $g(MLS,ringy)}]
+place MLS $x $y viagt 100 {*}$evenabove
+
+# place the cascode and RL above the input device
+set spine [expr {$g(MP,x) + $g(MP,outx) + 0.45}]
+set x [expr {$spine + 0.65 + [get RL w] / 2.0 + 0.775}]
+resistor RL $x [expr {$row + $g(M1,outy) + 0.3 + [get RL l] / 2.0 + 2.855}]
+set x [expr {$x + $g(RL,outx) + 1.2 + $g(M2,outx)}]
+place M2 $x [expr {$row + $g(M1,outy) + 0.4 + $g(M2,outy)}] {*}$evenbelow
+
+# merge the pfet n-wells into the deep n-well rings
+# Both are on vdd, and a separate n-well would need 4.5 um from the deep n-well.
+foreach {upper lower} {MP MF MLS MCL} {
+    rect nwell [expr {$g($upper,x) - $g($upper,outx)}] [expr {$g($lower,y) + $g($lower,outy) + $ring - 0.2}] \
+        [expr {$g($upper,x) + $g($upper,outx)}] [expr {$g($upper,y) - $g($upper,outy) + 0.2}]
+}
+
+# wire the gates
+puts "tia_core: wiring"
+foreach {name side} {MN -1 MF -1 MP 1 M1 1 M2 -1 MLS 1 MCL -1} {
+    gates $name $side
+}
+
+# wire vss to the sink, the input device and their rings
+strap MN 0 -1
+ringvias MN -1
+rect m2 [expr {[strip MN 0] - 0.16}] -3.6 [expr {[strip MN $g(MN,nf)] + 0.16}] -0.5
+strap M1 0 -1
+ringvias M1 -1
+rect m2 [expr {[strip M1 0] - 0.16}] [expr {$row - 3.5}] [expr {[strip M1 $g(M1,nf)] + 0.16}] [expr {$row - 0.5}]
+foreach offset {-9 -3 3 9} {
+    set x [expr {$g(M1,x) + $offset}]
+    rect via2 [expr {$x - 0.5}] [expr {$row - 3.2}] [expr {$x + 0.5}] [expr {$row - 0.9}]
+    rect via2 [expr {$x - 0.5}] -3.3 [expr {$x + 0.5}] -0.9
+    rect m3 [expr {$x - 0.55}] -3.35 [expr {$x + 0.55}] [expr {$row - 0.85}]
+}
+
+# wire fs to the sink, the follower and its p-well, and RLS
+strap MN 1 1
+strap MF 0 -1
+ringvias MF -1
+rect m2 [expr {[strip MF 0] - 0.16}] 0.5 [expr {[strip MF $g(MF,nf)] + 0.16}] [expr {$row - 0.5}]
+head RLS -1
+rect m2 [expr {$g(RLS,x) - [get RLS w] / 2.0 + 0.1}] 0.5 [expr {$g(RLS,x) + [get RLS w] / 2.0 - 0.1}] [expr {$g(RLS,y) - [get RLS l] / 2.0 - 0.1}]
+
+# wire vdd to the follower, the load and RL
+strap MF 1 1
+strap MP 0 -1
+ringvias MP -1
+set vddright [expr {[strip MP $g(MP,nf)] + 0.16}]
+rect m2 [expr {[strip MF 0] - 0.16}] [expr {$row + 0.5}] [expr {[strip MF $g(MF,nf)] + 0.16}] [expr {$g(MP,y) - 0.5}]
+rect m2 [expr {[strip MF $g(MF,nf)] - 1.0}] [expr {$g(MP,y) - 3.5}] $vddright [expr {$g(MP,y) - 0.5}]
+head RL -1
+rect m2 [expr {$vddright - 0.5}] [expr {$g(RL,y) - [get RL l] / 2.0 - 1.7}] [expr {$g(RL,x) + 0.5}] [expr {$g(RL,y) - [get RL l] / 2.0 - 0.3}]
+
+# wire vdd to the level shift, through metal 3
+strap MLS 0 1
+ringvias MLS 1
+rect m2 [expr {[strip MLS 0] - 0.16}] [expr {$g(MLS,y) + 0.5}] [expr {[strip MLS $g(MLS,nf)] + 0.16}] [expr {$g(MLS,y) + $g(MLS,ringy) + 0.2}]
+set link [expr {$vddright - 2.0}]
+set y1 [expr {$g(MLS,y) + 0.7}]
+set y2 [expr {$g(MLS,y) + 1.7}]
+rect m3 [expr {$link - 0.5}] $y1 [expr {$g(MLS,x) + 1.0}] $y2
+rect via2 [expr {$g(MLS,x) - 0.8}] [expr {$y1 + 0.05}] [expr {$g(MLS,x) + 0.8}] [expr {$y2 - 0.05}]
+rect m3 [expr {$link - 0.5}] [expr {$g(MP,y) - 2.4}] [expr {$link + 0.5}] $y2
+rect via2 [expr {$link - 0.45}] [expr {$g(MP,y) - 2.2}] [expr {$link + 0.45}] [expr {$g(MP,y) - 0.8}]
+
+# wire vc to the load, the cascode, RL and the follower gate
+strap MP 1 1
+strap M2 1 1
+rect m2 [expr {[strip MP 0] - 0.16}] [expr {$g(MP,y) + 0.5}] [expr {[strip M2 $g(M2,nf)] + 0.16}] [expr {$g(MP,y) + 2.4}]
+rect m2 [expr {[strip M2 0] - 0.16}] [expr {$g(M2,y) + 0.5}] [expr {[strip M2 $g(M2,nf)] + 0.16}] [expr {$g(MP,y) + 2.4}]
+head RL 1 [expr {$g(MP,y) + 0.65}] [expr {$g(MP,y) + 2.35}]
+stack $g(MF,spine) $row
+rect m3 [expr {$g(MF,spine) - 0.17}] [expr {$row - 0.01}] [expr {$g(MF,spine) + 0.17}] [expr {$g(MP,y) + 1.8}]
+rect via2 [expr {$g(MF,spine) - 0.14}] [expr {$g(MP,y) + 1.0}] [expr {$g(MF,spine) + 0.14}] [expr {$g(MP,y) + 1.75}]
+
+# wire nc between the input device and the cascode
+strap M1 1 1
+strap M2 0 -1
+rect m2 [expr {[strip M2 0] - 0.16}] [expr {$row + 0.5}] [expr {[strip M2 $g(M2,nf)] + 0.16}] [expr {$g(M2,y) - 0.5}]
+
+# wire in to the input gate, Rf and the clamp
+set low [expr {$g(RF,y) - [get RF l] / 2.0 - 1.7}]
+set high [expr {$low + 0.6}]
+rect m1 [expr {$g(M1,spine) - 0.15}] $low [expr {$g(RF,x) + 0.3}] $high
+rect m1 [expr {$g(M1,spine) - 0.15}] $low [expr {$g(M1,spine) + 0.15}] [expr {$row - $g(M1,pad)}]
+head RF -1 $low $high
+strap MCL 1 -1
+rect m2 [expr {$g(RF,x) - 0.3}] $low [expr {$g(MCL,spine) + 0.2}] $high
+rect m2 [expr {$g(MCL,spine) - 0.2}] $low [expr {[strip MCL 0]}] [expr {$row - 0.5}]
+rect m1 [expr {$g(MCL,spine) - 0.15}] $low [expr {$g(MCL,spine) + 0.15}] [expr {$row - $g(MCL,pad)}]
+rect via1 [expr {$g(MCL,spine) - 0.13}] [expr {$low + 0.05}] [expr {$g(MCL,spine) + 0.13}] [expr {$high - 0.05}]
+
+# wire out to the clamp and its p-well, the level shift, Rf and RLS
+strap MCL 0 1
+ringvias MCL 1
+strap MLS 1 -1
+set left [expr {[strip MCL 0] - 0.16}]
+set right [expr {[strip MCL $g(MCL,nf)] + 0.16}]
+rect m2 $left [expr {$row + 0.5}] $right [expr {$g(MLS,y) - 0.5}]
+set y [expr {$g(RF,y) + [get RF l] / 2.0}]
+head RF 1 [expr {$y + 0.3}] [expr {$y + 1.5}]
+rect m2 [expr {$g(RF,x) - 0.6}] [expr {$y + 0.3}] $left [expr {$y + 1.5}]
+head RLS 1 [expr {$row + 0.5}] [expr {$row + 1.8}]
+rect m2 $right [expr {$row + 0.5}] [expr {$g(RLS,x)}] [expr {$row + 1.8}]
+
+# label the ports
+pin in m1 [expr {$g(M1,spine) + 0.2}] $low [expr {$g(M1,spine) + 0.6}] $high
+pin out m2 $left [expr {$row + 2.5}] $right [expr {$row + 3.0}]
+pin vc m2 [expr {[strip M2 0]}] [expr {$g(MP,y) + 1.2}] [expr {[strip M2 0] + 1.0}] [expr {$g(MP,y) + 2.0}]
+pin vbp m1 [expr {$g(MP,spine) - 0.15}] $g(MP,y) [expr {$g(MP,spine) + 0.15}] [expr {$g(MP,y) + 0.5}]
+pin vbc m1 [expr {$g(M2,spine) - 0.15}] $g(M2,y) [expr {$g(M2,spine) + 0.15}] [expr {$g(M2,y) + 0.5}]
+pin vbn m1 [expr {$g(MN,spine) - 0.15}] 0 [expr {$g(MN,spine) + 0.15}] 0.5
+pin vbls m1 [expr {$g(MLS,spine) - 0.15}] $g(MLS,y) [expr {$g(MLS,spine) + 0.15}] [expr {$g(MLS,y) + 0.5}]
+pin vdd m2 [expr {$g(MP,x) - 1.0}] [expr {$g(MP,y) - 1.8}] [expr {$g(MP,x) + 1.0}] [expr {$g(MP,y) - 1.0}]
+pin vss m2 [expr {$g(MN,x) - 1.0}] -3.4 [expr {$g(MN,x) + 1.0}] -2.6
+
+# write the cell
+select top cell
+set bounds [box values]
+puts [format "tia_core: %.2f um by %.2f um" \
+    [expr {([lindex $bounds 2] - [lindex $bounds 0]) / 200.0}] [expr {([lindex $bounds 3] - [lindex $bounds 1]) / 200.0}]]
+gds write $output.gds
+puts "tia_core: wrote $output.gds"
+quit -noprompt
