@@ -64,12 +64,12 @@ You run the crossings with ``make crossings``. It netlists the cells, builds
 the sequencer's d_cosim library and runs the benches ac, loop, noise, dc, op,
 dac and selftest at every crossing through
 ``signoff sim scripts/crossings.toml BENCH --corner CROSSING --samples 0``,
-two simulations at a time. The whole run takes about 3 minutes on the
-schematic.
+two simulations at a time. The whole run takes about 5 minutes.
 
 The configuration scripts/crossings.toml holds the crossings as corners and
-the same cells and benches as the signoff configuration, but no rows, so CI
-never runs it. The script judges each figure itself against every row of the
+the same cells, layout and benches as the signoff configuration, but no rows,
+so CI never runs it. The core is simulated from its extracted layout, except
+in the op bench, which reads the core's devices by their schematic names. The script judges each figure itself against every row of the
 specification that reads it. Rows held to the typical corner alone are left
 out, because a crossing is never typical. The op bench's load_margin_mv,
 worst_margin_mv and a0 are shown to help you find the cause of a miss, and no
@@ -84,8 +84,8 @@ every figure of the table in build/crossings/figures.json.
 Results
 -------
 
-Every figure comes from the schematic netlists, in the run named in the
-table's title. Misses are shown in bold.
+Every figure comes from the extracted core and the other cells' schematics,
+in the run named in the table's title (the op bench's from the schematic). Misses are shown in bold.
 
 .. include:: crossings_table.rst
 
