@@ -92,8 +92,12 @@ in the run named in the table's title (the op bench's from the schematic). Misse
 Misses
 ------
 
-The table above has no miss. The first run of the crossings, on the sources
-before the bias tree was mended, missed two rows at one crossing.
+The table above has no miss. The figures closest to their limits are the
+bandwidth at ff_125C_1v62 (378 MHz, where the low supply leaves A0 at 8.0),
+the transimpedance at ss_n40C_1v62_rclow (64.24 dBohm) and at
+ff_125C_1v98_rchigh (67.81 dBohm), and the peaking at ss_n40C_1v98 (0.96 dB).
+The first run of the crossings, on the schematic before the bias tree was
+mended, missed two rows at one crossing.
 
 ss_n40C_1v62_rclow
 ~~~~~~~~~~~~~~~~~~
