@@ -4,7 +4,7 @@ Design notes
 Each note records a design failure met while building the receiver, with its
 cause and its fix. Figures come from the schematic benches through
 ``signoff sim`` at the corner named, without mismatch unless a sample count is
-given.
+given, and from the extracted core only where a note says so.
 
 Peaking of 2.4 dB at typical
 ----------------------------
@@ -50,8 +50,11 @@ there. With 33 nH the margin is 45.7 degrees at ff_n40C_1v98 and 51.5 degrees
 at tt_027C_1v80. The inductor stays at 27 nH, which holds 50.1 degrees in the
 worst mismatch sample of the signoff run. 22 nH would give 59 degrees but
 costs 7 MHz at ss_n40C_1v62, where the bandwidth row has only 3% to spare in
-its worst sample. Both margins depend on the headroom of the PMOS load at
-ss_n40C_1v62, which is listed in signoff/pending.
+its worst sample. Both margins depended on the headroom of the PMOS load at
+ss_n40C_1v62, which the bias tree's repair below restored. With the drawn
+core, whose extracted wiring on vc damps the resonance, the worst margin in
+the signoff run is 61.5 degrees at ff_n40C_1v98, and 33 nH would give 52.5
+degrees there (extracted core, no mismatch).
 
 Test DAC reference copy
 -----------------------

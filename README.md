@@ -27,36 +27,58 @@ sets `pass` when all four decisions match, then raises `done`.
 
 ## Results
 
-Every figure below comes from the schematic netlists, simulated by
-`signoff run signoff/tundra.toml` inside `.ci/run` on a clean clone (the run
-of 2026-12-22 on this commit's sources, 5 mismatch samples at each corner and 30 for the DAC). The worst
-value over all corners and samples is given with the place where it fell. No
-layout exists yet, so no figure comes from an extracted netlist.
+Every figure below comes from `signoff run signoff/tundra.toml` inside
+`.ci/run` on a clean clone (the run of 2026-12-22 on this commit's sources, 5
+mismatch samples at each corner and 30 for the DAC). The core (tia_core) is
+simulated from its drawn layout with its extracted wiring capacitance, and the
+other cells from their schematics. The report's own column says "schematic"
+for such a mixed netlist. The worst value over all corners and samples is
+given with the place where it fell.
 
 | Row | Limit | Worst | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| Transimpedance, typical | 65.5 to 66.5 dBohm | 66.06 | tt_027C_1v80 | ac | schematic | met |
-| Transimpedance, every corner | 64 to 68 dBohm | 67.61 (least 64.52) | ss_125C_1v62 sample 3 (ff_n40C_1v98) | ac | schematic | met |
-| Bandwidth | at least 350 MHz | 360.8 | ss_n40C_1v62 sample 3 | ac | schematic | met |
-| Peaking | at most 1.5 dB | 0.58 | ff_n40C_1v98 sample 5 | ac | schematic | met |
-| Phase margin, core | at least 50 deg | 50.1 | ff_n40C_1v98 sample 5 | loop | schematic | met |
-| Phase margin, replicas | at least 50 deg | 64.3 | ff_n40C_1v98 sample 5 | loop | schematic | met |
-| Input noise to 350 MHz | at most 200 nA rms | 125.8 | ff_125C_1v98 sample 2 | noise | schematic | met |
-| DC transfer, 0 to 100 uA | at most 2% of full scale | 0.32 | ss_n40C_1v62 sample 3 | dc | schematic | met |
-| Test DAC code error | at most 5% | 4.29 | ff_n40C_1v98 sample 27 | dac | schematic | met |
-| Power | at most 12 mW at tt | 8.40 | tt_027C_1v80 | power | schematic | met |
-| Self-test, typical | pass | pass | tt_027C_1v80 | selftest | schematic | met |
-| Self-test, every corner | pass | pass in all 25 runs | every corner | selftest | schematic | met |
-| Recovery after 1 mA (stretch) | at most 5 ns | 6.63 | ss_125C_1v62 | recovery | schematic | missed, printed |
+| Transimpedance, typical | 65.5 to 66.5 dBohm | 66.20 | tt_027C_1v80 | ac | extracted core | met |
+| Transimpedance, every corner | 64 to 68 dBohm | 67.71 (least 64.69) | ss_125C_1v62 sample 4 (ff_n40C_1v98) | ac | extracted core | met |
+| Bandwidth | at least 350 MHz | 392.4 | ss_125C_1v62 sample 1 | ac | extracted core | met |
+| Peaking | at most 1.5 dB | 0.42 | ff_n40C_1v98 sample 2 | ac | extracted core | met |
+| Phase margin, core | at least 50 deg | 61.5 | ff_n40C_1v98 sample 3 | loop | extracted core | met |
+| Phase margin, replicas | at least 50 deg | 64.0 | ff_n40C_1v98 sample 5 | loop | schematic | met |
+| Input noise to 350 MHz | at most 200 nA rms | 118.0 | ff_125C_1v98 sample 3 | noise | extracted core | met |
+| DC transfer, 0 to 100 uA | at most 2% of full scale | 0.18 | ss_n40C_1v62 sample 1 | dc | extracted core | met |
+| Test DAC code error | at most 5% | 4.23 | ff_n40C_1v98 sample 14 | dac | extracted core | met |
+| Power | at most 12 mW at tt | 8.25 | tt_027C_1v80 | power | extracted core | met |
+| Self-test, typical | pass | pass | tt_027C_1v80 | selftest | extracted core | met |
+| Self-test, every corner | pass | pass in all 25 runs | every corner | selftest | extracted core | met |
+| Recovery after 1 mA (stretch) | at most 5 ns | 7.88 | ss_125C_1v62 | recovery | extracted core | missed, printed |
 | Model bandwidth | at most 10% | none | | model | model | not built |
 | Eye at 500 Mb/s (stretch) | at least 70% | none | | model | model | not built |
 | Sequencer bench, reset test, flow | as locked | none | | logic, flow | | not built |
 
-At tt_027C_1v80 without mismatch the receiver gives 66.06 dBohm, 586 MHz,
-0.50 dB of peaking, 103 nA rms of input noise, 0.07% nonlinearity, 8.40 mW
-and a recovery of 5.1 ns. The self-test there decides with at least 51 mV
-between the core's and a replica's cascode node. The operating-point report
-(`make headroom`) prints the margin of each stacked device at every corner.
+The project adds three rows of its own to the configuration. The crossing of
+slow transistors with low resistors and capacitors once missed the
+transimpedance and bandwidth rows, so it stays a corner with both rows, and the
+power bench shows the start-up at every corner.
+
+| Own row | Limit | Worst | Where | Bench | Source | Status |
+|---|---|---|---|---|---|---|
+| Transimpedance, ss_n40C_1v62_rclow | 64 to 68 dBohm | 64.20 | sample 1 | ac | extracted core | met |
+| Bandwidth, ss_n40C_1v62_rclow | at least 350 MHz | 405.5 | sample 1 | ac | extracted core | met |
+| Start-up, every corner | at most 5 mV from the operating point | 0.21 | ff_125C_1v98 | power | extracted core | met |
+
+The drawn core passes its own configuration (`signoff run
+signoff/tia_core.toml`, SIGNOFF PASS in the same CI run): zero DRC errors, an
+LVS match of its 10 devices and 9 ports, and at least 402.0 MHz in the core
+bench (ss_125C_1v62 sample 5).
+
+At tt_027C_1v80 without mismatch the receiver gives 66.20 dBohm, 513 MHz,
+0.39 dB of peaking, a phase margin of 71.7 degrees, 8.25 mW and a recovery of
+5.8 ns (extracted core, `make sim` and the loop bench). The mean input noise
+over the 5 samples at tt is 97.5 nA rms. The operating-point check
+(`make headroom`, on the schematic) holds every stacked device at least
+50 mV above V_dsat at every corner, and the least margin is the PMOS load's
+118 mV at ss_n40C_1v62. The crossings of supply, temperature and process
+(`make crossings`, outside CI) meet every row, and are recorded in
+[doc/crossings.rst](doc/crossings.rst).
 
 Everything that is not met or not built yet stands in
 [signoff/pending](signoff/pending), which CI prints.
@@ -66,38 +88,59 @@ Everything that is not met or not built yet stands in
 The chip inductor is 27 nH, with a bond wire of 1.5 nH and an input pad of
 about 150 fF. The ac bench sweeps the standard values at every corner and
 prints them as `bw_mhz_lNN` and `peaking_db_lNN`. The figures below are from
-`signoff sim signoff/tundra.toml ac` at each corner without mismatch (schematic),
-and the phase margin from the loop bench run the same way with the inductor
-changed in a scratch copy of the bench models.
+`signoff sim signoff/tundra.toml ac` at each corner without mismatch
+(extracted core), and the phase margin from the loop bench run the same way
+with the inductor changed in a scratch copy of the bench models.
 
-| L_chip | tt bandwidth | tt peaking | ff_n40C_1v98 bandwidth | ff_n40C_1v98 peaking | ss_n40C_1v62 bandwidth | phase margin, tt / ff_n40C_1v98 |
+| L_chip | tt bandwidth | tt peaking | ff_n40C_1v98 bandwidth | ff_n40C_1v98 peaking | ss_125C_1v62 bandwidth | phase margin, tt / ff_n40C_1v98 |
 |---|---|---|---|---|---|---|
-| 22 nH | 584 MHz | 0.35 dB | 693 MHz | 0.33 dB | 380 MHz | 73.2 / 59.1 deg |
-| 27 nH | 586 MHz | 0.50 dB | 693 MHz | 0.54 dB | 387 MHz | 67.9 / 50.6 deg |
-| 33 nH | 585 MHz | 0.69 dB | 688 MHz | 0.80 dB | 394 MHz | 51.5 / 45.7 deg |
-| 39 nH | 583 MHz | 0.89 dB | 679 MHz | 1.08 dB | 401 MHz | 45.6 / 43.2 deg |
-| 47 nH | 577 MHz | 1.15 dB | 663 MHz | 1.44 dB | 409 MHz | 41.3 / 41.6 deg |
+| 22 nH | 511 MHz | 0.28 dB | 621 MHz | 0.25 dB | 397 MHz | 71.2 / 75.8 deg |
+| 27 nH | 513 MHz | 0.39 dB | 624 MHz | 0.42 dB | 399 MHz | 71.7 / 61.6 deg |
+| 33 nH | 514 MHz | 0.54 dB | 623 MHz | 0.64 dB | 401 MHz | 72.3 / 52.5 deg |
+| 39 nH | 515 MHz | 0.69 dB | 620 MHz | 0.86 dB | 403 MHz | 59.2 / 47.8 deg |
+| 47 nH | 513 MHz | 0.90 dB | 612 MHz | 1.17 dB | 404 MHz | 49.0 / 44.5 deg |
 
 Above 22 nH the inductor resonates with the pad and gate capacitance near
 1.5 GHz, where the loop gain rises back through unity. That second crossing
-sets the phase margin, so 33 nH and more miss the 50 degree limit at
-ff_n40C_1v98. 27 nH
-keeps 7 MHz more bandwidth than 22 nH at ss_n40C_1v62, the corner that binds
-the bandwidth row.
+sets the phase margin at ff_n40C_1v98, so 39 nH and more miss the 50 degree
+limit there. 27 nH keeps 11 degrees of margin, and 33 nH would add only
+2 MHz at ss_125C_1v62, the corner that binds the bandwidth row.
+
+## Drawn core
+
+![tia_core layout](doc/tia_core_layout.png)
+
+layout/tia_core.tcl draws tia_core with the PDK's device generators in Magic
+(`make layout`, about a second), and `make layout-picture` draws the picture
+above. The cell is 103.5 um by 26.6 um (2739 um2). The follower sink MN runs
+along the bottom. The middle row holds the follower MF in its own deep n-well,
+M1 beside Rf with a short metal 1 bridge from M1's gates to Rf, the clamp in
+its own deep n-well beside Rf, and RLS. The top row holds the load MP, RL, the
+cascode M2 and the level-shift source MLS. RL and Rf are both 1.41 um wide and
+upright. Every port is labelled on metal in the top cell.
+
+Only capacitance is extracted: 679 fF of wiring in all, of which 32 fF is on
+in, 36 fF on out and 82 fF on vc. The core bench loses 43 MHz at tt against
+the schematic (525 against 568 MHz), mostly on vc. The top level's estimated
+wire loads now hold only the top-level routes (vc to the comparators, the
+replicas' vc and the bias lines).
 
 ## Using the project
 
 You need the tools that the project runs: `signoff` (the sign-off command of
 this machine), ngspice 45, xschem, Verilator, the sky130A PDK under
-`PDK_ROOT`, Python 3 with NumPy, make and a C++ compiler. Only a run whose last
+`PDK_ROOT`, Magic, Python 3 with NumPy, make and a C++ compiler. Only a run whose last
 line is SIGNOFF PASS is signed off. While rows stand in signoff/pending, the
 run ends in SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the cells, builds the sequencer's d_cosim library, runs every bench at tt_027C_1v80 through `signoff sim` and prints the results table |
-| `make test` | what CI runs: the build, the tests of the measurement code and the co-simulation cases, `signoff run` on each configuration in signoff/, the operating-point report at every corner, and the pending list |
-| `make headroom` | the operating-point report at every corner |
+| `make test` | what CI runs: the build and the layout, the tests of the measurement code and the co-simulation cases, `signoff run` on each configuration in signoff/, the operating-point check at every corner, and the pending list |
+| `make headroom` | the operating-point report at every corner, which fails below 50 mV above V_dsat |
+| `make layout` | draws the core into build/layout/tia_core.gds |
+| `make layout-picture` | draws doc/tia_core_layout.png from the layout |
+| `make crossings` | runs the benches at the eight crossings, outside CI, and writes doc/crossings_table.rst |
 | `signoff sim signoff/tundra.toml BENCH --corner CORNER` | one bench at one corner, while you work |
 
 CI runs `.ci/run`, which installs its packages and calls `make test`.
@@ -110,17 +153,18 @@ signoff run of `.ci/run` on a clean clone of this commit's sources, on an
 
 | Bench | Runs | Mean | Longest | Total |
 |---|---|---|---|---|
-| ac (with the inductor sweep) | 26 | 3.0 s | 4.5 s | 78 s |
-| loop | 25 | 7.3 s | 12.2 s | 182 s |
-| noise | 25 | 1.2 s | 2.0 s | 30 s |
-| dc | 25 | 7.2 s | 21.0 s | 180 s |
-| dac | 150 | 5.5 s | 12.3 s | 820 s |
-| power | 1 | 3.0 s | 3.0 s | 3 s |
-| selftest | 26 | 20.0 s | 21.7 s | 519 s |
-| recovery | 5 | 14.1 s | 16.1 s | 70 s |
+| ac (with the inductor sweep) | 31 | 5.8 s | 6.9 s | 179 s |
+| loop | 25 | 14.9 s | 25.9 s | 374 s |
+| noise | 25 | 2.0 s | 2.6 s | 50 s |
+| dc | 25 | 11.7 s | 28.5 s | 292 s |
+| dac | 150 | 12.6 s | 34.0 s | 1894 s |
+| power | 5 | 6.6 s | 7.1 s | 33 s |
+| selftest | 26 | 47.9 s | 62.1 s | 1246 s |
+| recovery | 6 | 30.4 s | 33.3 s | 182 s |
 
-The spec check of that run took 241 s on 8 cores, and the whole of `.ci/run`
-on a clean clone took 264 s.
+The extracted core has one device a finger, which makes each run about twice
+as long as on the schematic. The spec check of that run took 546 s on 8 cores,
+and the whole of `.ci/run` on a clean clone took 589 s.
 
 ## Layout of the repository
 
@@ -128,8 +172,10 @@ on a clean clone took 264 s.
 |---|---|
 | cells/ | leaf cells as xschem schematics: tia_core, tia_replica, bias_tree, test_dac, comparator |
 | netlist/ | the top level tundra_rx and its estimated wire loads |
+| layout/ | the Magic script that draws tia_core |
+| scripts/ | the d_cosim build, the layout picture and the crossings run |
 | rtl/ | the self-test sequencer and its d_cosim wrapper |
 | benches/ | ngspice benches, the bench models and the measurement code |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the receiver's and the drawn core's configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code, co-simulation cases and planted faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, crossings record and layout picture |
