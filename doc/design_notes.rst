@@ -107,7 +107,12 @@ load now keeps 118 mV at ss_n40C_1v62. Without mismatch, the bandwidth at
 ss_n40C_1v62 rose from 387 to 477 MHz, and the worst corner is ss_125C_1v62
 at 440 MHz. The core's phase margin at ff_n40C_1v98 rose from 50.1 to 51.9
 degrees, and the recovery at tt_027C_1v80 went from 5.1 to 5.4 ns, since the
-wider source adds capacitance at the output.
+wider source adds capacitance at the output. The same fault had made the
+crossing of slow transistors with low resistors and capacitors miss both the
+transimpedance (63.68 dBohm) and the bandwidth (290 MHz) rows. After the
+repair it gives 64.09 dBohm and 473 MHz there, and Rf was lengthened from
+8.13 to 8.3 um to centre the transimpedance between that crossing and
+ss_125C_1v62 (see the crossings record).
 
 Bandwidth lost to the drawn core
 --------------------------------
@@ -122,3 +127,17 @@ strips of MP, M2, MLS and MCL now covers only the half under each strip's own
 strap, which lowers the overlap with the other net's strap. The core bench
 then gave 525 MHz at tt_027C_1v80 and at least 402 MHz at ss_125C_1v62 over
 5 mismatch samples (extracted layout).
+
+Benches that lost their devices to the extraction
+-------------------------------------------------
+
+Once tia_core was simulated from its layout, two checks stopped working. The
+op bench ended in "no such device" errors, because it reads the core's
+devices by their schematic names (xmp, xmn and so on), and the extracted
+netlist has one device a finger under new names. The operating-point check,
+``make sim`` and the crossings now run the op bench with ``--schematic``, and
+its margins are schematic figures. The Rf half-length fault, which patched
+only the schematic, no longer moved any figure, because the benches simulated
+the unchanged layout. The fault now shortens Rf in both the schematic and the
+layout script, so that LVS still matches and the typical transimpedance row
+fails (61.17 dBohm).
