@@ -61,8 +61,8 @@ power bench shows the start-up at every corner.
 
 | Own row | Limit | Worst | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| Transimpedance, ss_n40C_1v62_rclow | 64 to 68 dBohm | 64.20 | sample 1 | ac | extracted core | met |
-| Bandwidth, ss_n40C_1v62_rclow | at least 350 MHz | 405.5 | sample 1 | ac | extracted core | met |
+| Transimpedance, ss_n40C_1v62_rclow | 64 to 68 dBohm | 64.20 | ss_n40C_1v62_rclow sample 1 | ac | extracted core | met |
+| Bandwidth, ss_n40C_1v62_rclow | at least 350 MHz | 405.5 | ss_n40C_1v62_rclow sample 1 | ac | extracted core | met |
 | Start-up, every corner | at most 5 mV from the operating point | 0.21 | ff_125C_1v98 | power | extracted core | met |
 
 The drawn core passes its own configuration (`signoff run
