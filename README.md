@@ -153,18 +153,18 @@ signoff run of `.ci/run` on a clean clone of this commit's sources, on an
 
 | Bench | Runs | Mean | Longest | Total |
 |---|---|---|---|---|
-| ac (with the inductor sweep) | 31 | 6.6 s | 8.2 s | 204 s |
-| loop | 25 | 18.7 s | 35.1 s | 469 s |
-| noise | 25 | 2.2 s | 3.8 s | 56 s |
-| dc | 25 | 14.2 s | 35.7 s | 355 s |
-| dac | 150 | 14.7 s | 34.1 s | 2205 s |
-| power | 5 | 7.5 s | 8.5 s | 37 s |
-| selftest | 26 | 53.7 s | 68.9 s | 1397 s |
-| recovery | 6 | 43.2 s | 54.2 s | 259 s |
+| ac (with the inductor sweep) | 31 | 6.4 s | 9.2 s | 198 s |
+| loop | 25 | 17.9 s | 33.5 s | 447 s |
+| noise | 25 | 2.6 s | 3.3 s | 64 s |
+| dc | 25 | 16.4 s | 37.8 s | 409 s |
+| dac | 150 | 12.6 s | 25.6 s | 1892 s |
+| power | 5 | 6.9 s | 8.3 s | 34 s |
+| selftest | 26 | 45.2 s | 50.0 s | 1176 s |
+| recovery | 6 | 30.6 s | 32.5 s | 183 s |
 
 The extracted core has one device a finger, which makes each run about twice
-as long as on the schematic. The spec check of that run took 631 s on 8 cores,
-and the whole of `.ci/run` on a clean clone took 678 s.
+as long as on the schematic. The spec check of that run took 559 s on 8 cores,
+and the whole of `.ci/run` on a clean clone took 600 s.
 
 ## Layout of the repository
 
