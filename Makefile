@@ -6,10 +6,10 @@ PYTHON ?= python3
 CELLS := tia_core tia_replica bias_tree test_dac comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac loop noise dc dac power selftest recovery op
+BENCHES := ac loop noise dc dac power selftest recovery op model
 CORNERS := tt_027C_1v80 ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
-.PHONY: all netlists cosim layout layout-picture check-tools sim test unit signoff headroom pending crossings clean
+.PHONY: all netlists cosim model layout layout-picture check-tools sim test unit signoff headroom pending crossings clean
 
 all: sim
 
@@ -50,8 +50,17 @@ cosim: build/cosim/selftest_cosim.so
 build/cosim/selftest_cosim.so: rtl/selftest_seq.sv rtl/selftest_cosim.sv scripts/build_cosim.sh
 	@scripts/build_cosim.sh build/cosim
 
+# build the real-number model's runs
+model: build/model/obj/model_bench
+
+build/model/obj/model_bench: model/tundra_rx_model.sv model/model_bench.sv | check-tools
+	@mkdir -p build/model
+	@echo "verilating the model bench"
+	@verilator --binary --timing -O2 -Wall --top-module model_bench -Mdir build/model/obj -o model_bench \
+	  model/tundra_rx_model.sv model/model_bench.sv >build/model/verilator.log 2>&1 || { tail -n 20 build/model/verilator.log >&2; exit 1; }
+
 # run every bench at typical and print the rows
-sim: netlists cosim layout
+sim: netlists cosim model layout
 	@for bench in $(BENCHES); do \
 	  view=; if [ $$bench = op ]; then view=--schematic; fi; \
 	  echo "== $$bench"; signoff sim signoff/tundra.toml $$bench --corner tt_027C_1v80 $$view || exit 1; \
@@ -63,7 +72,7 @@ sim: netlists cosim layout
 	done
 
 # run what CI runs
-test: netlists cosim layout unit signoff headroom pending
+test: netlists cosim model layout unit signoff headroom pending
 
 unit:
 	@echo "== measurement tests"

@@ -42,6 +42,7 @@ foreach nh 22 33 39 47 27
   let level = zt_dc - 3
   meas ac f3db when zt=level fall=1
   let bw = f3db / 1e6
+  wrdata ac_response_l{$nh}.dat v(out)
   if f3db > 0
     echo "bw_mhz_l$nh = $&bw"
   end

@@ -30,6 +30,8 @@ meas ac zt_dc find vm(out) at=1meg
 
 * output noise, 1 kHz to 350 MHz, integrated by ngspice
 noise v(out) ipd dec 20 1k 350meg 0
+setplot noise1
+wrdata noise_density.dat inoise_spectrum onoise_spectrum
 setplot noise2
 let in_rms_na = onoise_total / zt_dc * 1e9
 let out_rms_uv = onoise_total * 1e6
