@@ -6,16 +6,16 @@ PYTHON ?= python3
 CELLS := tia_core tia_replica bias_tree test_dac comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac loop noise dc dac power selftest recovery op model
+BENCHES := ac loop noise dc dac power selftest recovery op model logic
 CORNERS := tt_027C_1v80 ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
-.PHONY: all netlists cosim model layout layout-picture check-tools sim test unit signoff headroom pending crossings clean
+.PHONY: all netlists cosim model logic layout layout-picture check-tools sim test unit signoff headroom pending crossings clean
 
 all: sim
 
 # check the tools
 check-tools:
-	@for tool in xschem ngspice verilator magic signoff $(PYTHON); do \
+	@for tool in xschem ngspice verilator iverilog magic signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -f $(XSCHEMRC) || { echo "missing PDK: $(XSCHEMRC) not found (set PDK_ROOT)" >&2; exit 1; }
@@ -59,8 +59,18 @@ build/model/obj/model_bench: model/tundra_rx_model.sv model/model_bench.sv | che
 	@verilator --binary --timing -O2 -Wall --top-module model_bench -Mdir build/model/obj -o model_bench \
 	  model/tundra_rx_model.sv model/model_bench.sv >build/model/verilator.log 2>&1 || { tail -n 20 build/model/verilator.log >&2; exit 1; }
 
+# build the sequencer bench on the model
+# The sequencer has no timeunit of its own, so Verilator is given one.
+logic: build/logic/obj/selftest_bench
+
+build/logic/obj/selftest_bench: rtl/selftest_seq.sv model/tundra_rx_model.sv benches/logic/selftest_bench.sv | check-tools
+	@mkdir -p build/logic
+	@echo "verilating the sequencer bench"
+	@verilator --binary --timing -O2 -Wall -j 2 --timescale 1ns/1ps --top-module selftest_bench -Mdir build/logic/obj -o selftest_bench \
+	  rtl/selftest_seq.sv model/tundra_rx_model.sv benches/logic/selftest_bench.sv >build/logic/verilator.log 2>&1 || { tail -n 20 build/logic/verilator.log >&2; exit 1; }
+
 # run every bench at typical and print the rows
-sim: netlists cosim model layout
+sim: netlists cosim model logic layout
 	@for bench in $(BENCHES); do \
 	  view=; if [ $$bench = op ]; then view=--schematic; fi; \
 	  echo "== $$bench"; signoff sim signoff/tundra.toml $$bench --corner tt_027C_1v80 $$view || exit 1; \
@@ -72,7 +82,7 @@ sim: netlists cosim model layout
 	done
 
 # run what CI runs
-test: netlists cosim model layout unit signoff headroom pending
+test: netlists cosim model logic layout unit signoff headroom pending
 
 unit:
 	@echo "== measurement tests"

@@ -141,3 +141,35 @@ only the schematic, no longer moved any figure, because the benches simulated
 the unchanged layout. The fault now shortens Rf in both the schematic and the
 layout script, so that LVS still matches and the typical transimpedance row
 fails (61.17 dBohm).
+
+Model noise fit that lost its white part
+----------------------------------------
+
+The first fit of the input noise density gave a white part of zero and missed
+the transistors' density by 95%. It solved for the white part and the f^2
+part in hertz and amperes, so the two columns of the least-squares problem
+were about 40 orders of magnitude apart, and the solver dropped the smaller
+one. The fit now works in units of the first point's density and of 1 GHz.
+At tt_027C_1v80 (extracted core) it gives 4.11 pA/rtHz of white noise and
+follows the density within 8.6% from 10 to 700 MHz.
+
+Compression that a hyperbolic tangent could not follow
+------------------------------------------------------
+
+The DC transfer of the extracted core at tt_027C_1v80 stays within 0.2% of a
+straight line up to about 200 uA and then stops at a floor of 0.30 V, 0.44 V
+below its dark level, where the overload clamp takes over and the output
+rises again. A tanh compression fitted to the points up to the floor missed
+them by up to 11 mV, because its knee is far softer than the circuit's. The
+model now compresses with x / (1 + |x|^n)^(1/n), whose knee sharpness n is
+fitted together with the swing. The fit gives n = 54 and stays within 2.3 mV
+of the transistors up to the floor. The rise past the floor is left out of the
+model.
+
+Noise analysis with no data
+---------------------------
+
+The model bench's first deck saved only v(out) before its runs, and ngspice
+then ran no noise analysis at all ("no data saved for Noise analysis"), while
+the ac and dc runs went on. The noise analysis now runs first, before the save
+list is set.

@@ -42,18 +42,24 @@ module tundra_rx_model #(
     real colour_last;
     longint unsigned state;
 
+    // Read the fitted parameters
+    // The replicas follow a fitted core transimpedance unless given their own.
+    // Without plusargs nothing is written here, so a testbench's own settings
+    // at time 0 stand.
     initial begin
-        read_plusarg("zt_ohm", zt_ohm);
-        replica_zt_ohm = zt_ohm;
-        read_plusarg("replica_zt_ohm", replica_zt_ohm);
-        read_plusarg("v_dark", v_dark);
-        read_plusarg("f0_hz", f0_hz);
-        read_plusarg("q", q);
-        read_plusarg("v_swing", v_swing);
-        read_plusarg("knee", knee);
-        read_plusarg("noise_white", noise_white);
-        read_plusarg("noise_f2", noise_f2);
-        read_plusarg("unit_a", unit_a);
+        if (read_plusarg("zt_ohm", zt_ohm)) replica_zt_ohm = zt_ohm;
+        void'(read_plusarg("replica_zt_ohm", replica_zt_ohm));
+        void'(read_plusarg("v_dark", v_dark));
+        void'(read_plusarg("f0_hz", f0_hz));
+        void'(read_plusarg("q", q));
+        void'(read_plusarg("v_swing", v_swing));
+        void'(read_plusarg("knee", knee));
+        void'(read_plusarg("noise_white", noise_white));
+        void'(read_plusarg("noise_f2", noise_f2));
+        void'(read_plusarg("unit_a", unit_a));
+        void'(read_plusarg("window_hi", window_hi));
+        void'(read_plusarg("window_lo", window_lo));
+        void'(read_plusarg("offset_v", offset_v));
         void'($value$plusargs("seed=%d", seed));
         state = seed ^ 64'h9e3779b97f4a7c15;
         level = 0.0;
@@ -64,10 +70,12 @@ module tundra_rx_model #(
         above_lo = 1'b0;
     end
 
-    task automatic read_plusarg(input string name, inout real value);
+    function automatic bit read_plusarg(input string name, inout real value);
         real given;
-        if ($value$plusargs({name, "=%f"}, given)) value = given;
-    endtask
+        if (!$value$plusargs({name, "=%f"}, given)) return 1'b0;
+        value = given;
+        return 1'b1;
+    endfunction
 
     // Draw a uniform number in (0, 1)
     function automatic real uniform();
