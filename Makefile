@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac loop noise dc dac power selftest recovery op model logic
 CORNERS := tt_027C_1v80 ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
-.PHONY: all netlists cosim model logic layout layout-picture check-tools sim test unit signoff headroom pending crossings clean
+.PHONY: all netlists cosim model logic flow datasheet-plots layout layout-picture check-tools sim test unit signoff headroom pending crossings clean
 
 all: sim
 
@@ -82,7 +82,7 @@ sim: netlists cosim model logic layout
 	done
 
 # run what CI runs
-test: netlists cosim model logic layout unit signoff headroom pending
+test: netlists cosim model logic layout unit signoff datasheet-plots headroom pending
 
 unit:
 	@echo "== measurement tests"
@@ -109,6 +109,15 @@ headroom: netlists layout
 # run the benches at the crossings of the supply, temperature and process ranges
 crossings: netlists cosim layout
 	@$(PYTHON) scripts/crossings.py
+
+# run the sequencer's OpenROAD flow and time it at the slow and fast corners
+flow:
+	@$(PYTHON) flow/run_flow.py
+
+# draw the datasheet plots from the last signoff run
+datasheet-plots:
+	@echo "== datasheet plots"
+	@$(PYTHON) scripts/datasheet_plots.py
 
 pending:
 	@echo "== signoff/pending"
