@@ -81,8 +81,9 @@ Plan review
      - The claim is narrowed to the signal path, gain errors above about 25%,
        bits 2 and 3 and both comparators. Bits 0 and 1 are covered by the dac
        bench.
-     - Pending: the sequencer bench around the model runs a dead bit 2 and a
-       dead bit 0.
+     - The sequencer bench around the model (logic_bench row) runs a dead
+       bit 2, which clears pass, and a dead bit 0, which passes and is recorded
+       as outside the test's coverage.
    * - 9
      - A transient DAC bench would take 31 minutes of CI.
      - moderate
