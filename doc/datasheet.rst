@@ -1,0 +1,361 @@
+tundra-rx datasheet
+===================
+
+tundra-rx is a 66 dBohm optical receiver front end in SKY130 for a
+plastic-optical-fibre link in a car's body or infotainment network. It takes
+the photocurrent of a 1.5 pF photodiode through a package chip inductor and a
+bond wire, and drives a 0.2 pF limiting stage with at least 350 MHz of
+bandwidth at every corner. The amplifier is a shunt-feedback cascode stage
+with a res_high_po feedback resistor and a source follower inside the loop.
+Series inductive peaking at the input widens the bandwidth. A 4-bit test DAC,
+two 1/8-scale replicas of the amplifier, a window comparator pair and a
+SystemVerilog sequencer let a tester check the part without light.
+
+::
+
+    iref ─► bias_tree ─► vbp vbc vbn vbls ───────────┬──────────────────────┐
+               │ idac        │ ihi, ilo               ▼                      ▼
+               │             └───────────────► tia_replica x2 (1/8) ─► vc_hi, vc_lo
+    PD 1.5p ─ 50R ─ L_chip ─ L_bond ─ pad ─ in ─► tia_core ─► out ─► 0.2 pF
+                                             ▲        └─ vc ─► comparator x2 ─► above_hi, above_lo
+    code[3:0], test_en ─► test_dac ──────────┘
+    clk 50 MHz, rst_n, strobe ─► selftest_seq ─► code, test_en, cmp_strobe, pass, done
+
+Normal operation
+----------------
+
+The photodiode's cathode goes to VDD and its anode, through the package, to
+``in``. Photocurrent flows into ``in`` and through Rf, so the output falls from
+its dark level (0.73 V at tt_027C_1v80) by the transimpedance times the
+photocurrent. The output stays within 0.2% of a straight line up to 100 uA
+and reaches its floor, about 0.44 V below the dark level, near 220 uA. Above
+that, an overload clamp across Rf conducts and holds the input near its normal
+level, so the receiver recovers from a 1 mA pulse within a few nanoseconds.
+
+Keep ``test_en`` and ``code`` low in normal operation. The DAC, the replicas,
+the injection currents and the comparators then draw no current.
+
+Ports
+-----
+
+.. list-table:: tundra_rx (hand-written SPICE, netlist/tundra_rx.spice)
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - in
+     - input
+     - photocurrent input, through the package from the photodiode's anode
+   * - out
+     - output
+     - receiver output, falling with light, for a 0.2 pF next stage
+   * - iref
+     - input
+     - 25 uA reference current into the pin, from a cascoded source
+   * - code3 to code0
+     - input
+     - test DAC code, most significant bit first
+   * - test_en
+     - input
+     - test mode, asserted high
+   * - cmp_strobe
+     - input
+     - clock of both window comparators, rising edge
+   * - above_hi, above_lo
+     - output
+     - comparator decisions, held between strobes
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+
+.. list-table:: selftest_seq (SystemVerilog, rtl/selftest_seq.sv)
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 50 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, asserted low
+   * - strobe
+     - input
+     - tester strobe, synchronised in two flip-flops
+   * - above_hi, above_lo
+     - input
+     - from the receiver's comparators
+   * - code[3:0], test_en, cmp_strobe
+     - output
+     - to the receiver
+   * - done
+     - output
+     - high after the last code, until the next strobe or reset
+   * - pass
+     - output
+     - high with done when all four decisions matched
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Figures taken at
+   * - Supply
+     - 1.62 to 1.98 V
+     - 1.62, 1.80 and 1.98 V
+   * - Temperature
+     - -40 to 125 C
+     - -40, 27 and 125 C
+   * - Process
+     - sky130A tt, ss, ff
+     - five corners (tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62, ff_n40C_1v98,
+       ff_125C_1v98) and ss_n40C_1v62 with low resistors and capacitors
+   * - Reference current
+     - 25 uA, at least 100 MOhm of output resistance
+     - 25 uA, 100 MOhm
+   * - Photodiode
+     - 1.5 pF with 50 Ohm in series
+     - the same
+   * - Load at out
+     - 0.2 pF
+     - 0.2 pF
+   * - Clock
+     - 50 MHz
+     - 50 MHz with 100 ps edges
+
+Input network
+-------------
+
+The figures below assume a chip inductor of 27 nH with a Q of 30 at
+300 MHz, a bond wire of 1.5 nH and about 150 fF of pad capacitance at ``in``.
+The input therefore sees 28.5 nH in series with the photodiode. Use a chip
+inductor between 22 and 33 nH. Larger values peak by more and take the loop's
+phase margin below 50 degrees at ff_n40C_1v98, because the inductor resonates
+with the pad and gate capacitance near 1.5 GHz, where the loop gain rises back
+through unity.
+
+.. list-table:: Inductor sweep, extracted core, each corner without mismatch
+   :header-rows: 1
+
+   * - L_chip
+     - tt bandwidth
+     - tt peaking
+     - ff_n40C_1v98 peaking
+     - ss_125C_1v62 bandwidth
+     - phase margin, tt / ff_n40C_1v98
+   * - 22 nH
+     - 511 MHz
+     - 0.28 dB
+     - 0.25 dB
+     - 397 MHz
+     - 71.2 / 75.8 deg
+   * - 27 nH
+     - 513 MHz
+     - 0.39 dB
+     - 0.42 dB
+     - 399 MHz
+     - 71.7 / 61.6 deg
+   * - 33 nH
+     - 514 MHz
+     - 0.54 dB
+     - 0.64 dB
+     - 401 MHz
+     - 72.3 / 52.5 deg
+   * - 39 nH
+     - 515 MHz
+     - 0.69 dB
+     - 0.86 dB
+     - 403 MHz
+     - 59.2 / 47.8 deg
+   * - 47 nH
+     - 513 MHz
+     - 0.90 dB
+     - 1.17 dB
+     - 404 MHz
+     - 49.0 / 44.5 deg
+
+.. image:: plots/inductor_sweep.png
+   :alt: transimpedance against frequency at tt for 22 to 47 nH
+
+Results
+-------
+
+RESULTS_TABLE
+
+Main curves
+-----------
+
+Every curve is drawn by scripts/datasheet_plots.py (``make datasheet-plots``)
+from the run folders of the last ``signoff run signoff/tundra.toml``. The
+transistor curves come from the extracted core with the other cells from
+their schematics, one curve a corner (the nominal run at tt_027C_1v80 and the
+first mismatch sample elsewhere). The eye comes from the real-number model.
+
+.. image:: plots/transimpedance.png
+   :alt: transimpedance against frequency at the five corners
+
+.. image:: plots/dc_transfer.png
+   :alt: DC transfer at the five corners, and the compression to 1 mA with the model's fit
+
+.. image:: plots/input_noise.png
+   :alt: input noise density at the five corners
+
+.. image:: plots/eye.png
+   :alt: eye of the model at 500 Mb/s
+
+Self-test
+---------
+
+The unit current of the test DAC is a quarter of iref (6.25 uA), so one code
+moves the output by about 12.5 mV. The high replica sits where the core sits at
+code 3.5 and the low replica where it sits at code 11.5, at every corner,
+supply and loop gain, because each is a scaled copy of the core fed a scaled
+copy of the unit current.
+
+To test the part, hold ``in`` dark and give ``strobe`` a rising edge that
+stays high for at least two clock cycles. The sequencer then raises
+``test_en``, steps the codes below, fires one ``cmp_strobe`` at each and raises
+``done`` 50 clock cycles after the first clock edge that sees the strobe
+(about 1.0 us). ``pass`` rises with ``done`` only if all four decisions
+matched. A strobe during a test is ignored. ``rst_n`` clears every flip-flop
+at once, so release it while ``strobe`` is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Code
+     - Cycles from the code to its strobe
+     - Expected above_hi, above_lo
+   * - 1
+     - 0
+     - 16 (wake-up and settling)
+     - 1, 1
+   * - 2
+     - 7
+     - 8
+     - 0, 1
+   * - 3
+     - 8
+     - 8
+     - 0, 1
+   * - 4
+     - 15
+     - 8
+     - 0, 0
+
+Every decision has 3.5 units of margin against replica mismatch, comparator
+offset and DAC error. The test therefore catches the faults below, and misses
+those that move the output by less than 3.5 units at every code. The
+sequencer bench (``logic`` in signoff/tundra.toml) runs each case on the
+real-number model.
+
+.. list-table:: Coverage of the self-test
+   :header-rows: 1
+
+   * - Fault
+     - Result
+   * - dead signal path (no transimpedance)
+     - caught
+   * - transimpedance 30% low against the replicas
+     - caught at code 15
+   * - transimpedance 30% high
+     - not caught (code 8 crosses the low window only at 44% high)
+   * - dead DAC bit 2 or bit 3
+     - caught
+   * - dead DAC bit 0 or bit 1
+     - not caught (a shift of 1 or 2 units never crosses a window), covered at
+       design time by the dac bench alone
+   * - either comparator stuck
+     - caught
+
+Real-number model
+-----------------
+
+model/tundra_rx_model.sv is a SystemVerilog model with real numbers that
+runs at a fixed time step of 1 ps in Verilator. It carries the DC
+transimpedance, a peaked pole pair, soft compression and input-referred noise
+from a seeded generator, and in test mode the DAC, the replicas' window and
+the comparators. Its ports follow tundra_rx, with ``i_in`` (the photocurrent,
+in amperes) in place of ``in`` and ``v_out`` (volts) in place of ``out``.
+
+The output is v_out = v_dark - H(s) [v_swing c(zt i / v_swing) + zt i_n],
+where c(x) = x / (1 + |x|^n)^(1/n) is the soft compression with knee
+sharpness n, H(s) = 1 / (1 + s / (Q w0) + s^2 / w0^2) is the pole pair, and
+the noise current i_n has the density i_n^2 = S_white + S_f2 f^2.
+
+The model bench (``model`` in signoff/tundra.toml) simulates the receiver's
+blocks at the corner of the run through ngspice (ac, noise and dc), fits the
+parameters, writes them to model_parameters.txt in its run folder and runs
+the model. Pass them to the model as plusargs of the same name
+(``+f0_hz=4.497e8``). Without plusargs the model takes the fit at
+tt_027C_1v80 below.
+
+.. list-table:: Parameters fitted at tt_027C_1v80, extracted core
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Fitted to
+   * - zt_ohm
+     - 2040.8 Ohm
+     - ac response at 1 MHz
+   * - f0_hz, q
+     - 449.7 MHz, 0.830
+     - ac response up to 1.2 times the -3 dB frequency, within 0.06 dB
+   * - v_dark
+     - 0.7302 V
+     - dc transfer in the dark
+   * - v_swing, knee
+     - 0.438 V, 54
+     - dc transfer up to the output's floor, within 2.3 mV
+   * - noise_white, noise_f2
+     - 1.69e-23 A^2/Hz, 3.33e-40 A^2/Hz^3
+     - input noise density from 10 to 700 MHz, within 8.6%
+
+The model leaves out the package resonance near 1.5 GHz, the flicker noise
+below 10 MHz, the rise of the output past its floor when the clamp conducts,
+and every corner but the one fitted. Long records, such as the eye below, use
+the model.
+
+Layout
+------
+
+.. image:: tia_core_layout.png
+   :alt: tia_core layout
+
+The core (tia_core) is drawn by layout/tia_core.tcl in Magic with the PDK's
+device generators, and is 103.5 um by 26.6 um (2739 um2). It is clean in DRC,
+matches its schematic in LVS (10 devices, 9 ports), and its extracted
+capacitance is simulated in every bench. M1 sits beside Rf with a short input
+node, R_L and Rf share their width and orientation, the follower and the clamp
+each sit in their own deep n-well, and every port is labelled on metal 1 or
+metal 2 in the top cell. The other cells are not drawn yet.
+
+The sequencer goes through the PDK's stock OpenROAD flow on sky130hd
+(``make flow``, about 70 s). It synthesises to 158 cells, of which 21 are
+flip-flops, with 1245 um2 of cells on a die of 4297 um2. It is routed with no
+DRC or antenna violation, and is timed one corner at a time at 50 MHz with the
+flow's own extracted parasitics and a 5% derate on every cell and net delay.
+The slow corner is the ss_n40C_1v60 library, which is slower than ss_100C_1v60
+at that supply, and the fast corner is ff_n40C_1v95. SEQUENCER_SLACK
+
+Known limits
+------------
+
+The recovery after a 1 mA input pulse is a stretch row of the specification
+and is not met. RECOVERY_FIGURES
+
+The self-test cannot see DAC bits 0 and 1, nor a transimpedance that is too
+high by less than 44% (see Self-test). The model is fitted at one corner per
+run, and its noise is an estimate from .noise, since ngspice's devices are
+silent in a transient.
