@@ -99,6 +99,7 @@ def main():
         "v_dark": compression["v_dark"],
         "f0_hz": response["f0_hz"],
         "q": response["q"],
+        "expansion": compression["expansion"],
         "v_swing": compression["v_swing"],
         "knee": compression["knee"],
         "noise_white": density["noise_white"],
@@ -108,7 +109,7 @@ def main():
     arguments = [f"+{name}={value:.6e}" for name, value in parameters.items()]
     print(f"model: zt {response['zt_ohm']:.1f} Ohm, f0 {response['f0_hz'] / 1e6:.1f} MHz, q {response['q']:.3f}, "
           f"fit within {response['residual_db']:.3f} dB", flush=True)
-    print(f"model: swing {compression['v_swing']:.3f} V, knee {compression['knee']:.1f}, "
+    print(f"model: expansion {compression['expansion']:.4f}/V, swing {compression['v_swing']:.3f} V, knee {compression['knee']:.1f}, "
           f"fit within {compression['residual_mv']:.1f} mV", flush=True)
     print(f"model: noise {math.sqrt(density['noise_white']) * 1e12:.2f} pA/rtHz white, "
           f"fit within {density['residual_pct']:.1f}%", flush=True)

@@ -161,10 +161,20 @@ straight line up to about 200 uA and then stops at a floor of 0.30 V, 0.44 V
 below its dark level, where the overload clamp takes over and the output
 rises again. A tanh compression fitted to the points up to the floor missed
 them by up to 11 mV, because its knee is far softer than the circuit's. The
-model now compresses with x / (1 + |x|^n)^(1/n), whose knee sharpness n is
-fitted together with the swing. The fit gives n = 54 and stays within 2.3 mV
-of the transistors up to the floor. The rise past the floor is left out of the
-model.
+model then compressed with x / (1 + |x|^n)^(1/n), whose knee sharpness n was
+fitted together with the swing, and met tt_027C_1v80 within 2.3 mV.
+
+The first signoff run with the model bench at every corner showed that this
+was not enough at ss_n40C_1v62 with low resistors and capacitors. There the
+transfer steepens by 4% between 0 and 200 uA before it compresses, which no
+compression can follow, and the fit ran to the edge of its swing range and
+missed by 14.9 mV. A second-order term of the transfer is now fitted first,
+on the points below 60% of the swing, and the knee after it. The fit then
+stays within 1.4 to 3.2 mV of the transistors at the five corners and within
+6.2 mV at that crossing (extracted core, the run folders of the same signoff
+run refitted), and it now fails, rather than return a value at the edge of
+its range, when the transfer shows no compression. The rise past the floor is
+left out of the model.
 
 Noise analysis with no data
 ---------------------------

@@ -127,8 +127,10 @@ def compress(drive, swing, knee):
 
 
 # fit the dc transfer to the soft compression, up to the output's lowest point
-# Beyond that point the overload clamp conducts and the output rises again,
-# which the model leaves out.
+# The transfer steepens slightly with current before it compresses, so a
+# second-order term is fitted first, on the points below 60% of the swing.
+# Beyond the lowest point the overload clamp conducts and the output rises
+# again, which the model leaves out.
 def fit_compression(current, voltage, zt_ohm):
     current = numpy.asarray(current, dtype=float)
     voltage = numpy.asarray(voltage, dtype=float)
@@ -141,13 +143,22 @@ def fit_compression(current, voltage, zt_ohm):
     lowest = int(numpy.argmin(voltage))
     if lowest < 8:
         raise FitError("the output reaches its lowest point within the first few points")
+    if lowest == len(voltage) - 1:
+        raise FitError("the output reaches no floor within the sweep")
     dark = voltage[0]
-    drive = zt_ohm * current[:lowest + 1]
+    linear = zt_ohm * current[:lowest + 1]
     fall = dark - voltage[:lowest + 1]
+
+    # fit the second-order term below the knee
+    below = linear < 0.6 * fall[-1]
+    if numpy.count_nonzero(below) < 4:
+        raise FitError("too few points below the knee")
+    expansion = numpy.sum((fall[below] - linear[below]) * linear[below] ** 2) / numpy.sum(linear[below] ** 4)
+    drive = linear + expansion * linear ** 2
 
     # search the swing and the knee on a grid, then on a finer one
     best = None
-    swings = numpy.linspace(0.8, 1.6, 81) * fall[-1]
+    swings = numpy.linspace(0.8, 2.0, 121) * fall[-1]
     knees = numpy.linspace(1, 60, 119)
     for _ in range(2):
         for swing in swings:
@@ -155,11 +166,13 @@ def fit_compression(current, voltage, zt_ohm):
                 error = numpy.sqrt(numpy.mean((compress(drive, swing, knee) - fall) ** 2))
                 if best is None or error < best[0]:
                     best = (error, swing, knee)
+        if best[1] >= swings[-1]:
+            raise FitError("the dc transfer shows no compression before its lowest point")
         swings = numpy.linspace(best[1] * 0.98, best[1] * 1.02, 41)
         knees = numpy.linspace(max(1, best[2] - 0.5), best[2] + 0.5, 21)
     error, swing, knee = best
     residual = numpy.max(numpy.abs(compress(drive, swing, knee) - fall))
-    return {"v_dark": dark, "v_swing": swing, "knee": knee, "residual_mv": residual * 1e3}
+    return {"v_dark": dark, "expansion": expansion, "v_swing": swing, "knee": knee, "residual_mv": residual * 1e3}
 
 
 # bits of PRBS7 (x^7 + x^6 + 1) from the all-ones state, as the model bench sends them

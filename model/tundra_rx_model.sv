@@ -26,8 +26,9 @@ module tundra_rx_model #(
     real v_dark         = 0.7302;    // output with no light
     real f0_hz          = 449.7e6;   // natural frequency of the pole pair
     real q              = 0.830;     // quality factor of the pole pair
-    real v_swing        = 0.438;     // output swing at full compression
-    real knee           = 54.0;      // sharpness of the compression knee
+    real expansion      = 0.0245;    // second-order term of the transfer, 1/V
+    real v_swing        = 0.444;     // output swing at full compression
+    real knee           = 26.1;      // sharpness of the compression knee
     real noise_white    = 1.69e-23;  // input noise density, A^2/Hz
     real noise_f2       = 3.33e-40;  // input noise density rising with f^2, A^2/Hz^3
     real unit_a         = 6.25e-6;   // test DAC unit
@@ -52,6 +53,7 @@ module tundra_rx_model #(
         void'(read_plusarg("v_dark", v_dark));
         void'(read_plusarg("f0_hz", f0_hz));
         void'(read_plusarg("q", q));
+        void'(read_plusarg("expansion", expansion));
         void'(read_plusarg("v_swing", v_swing));
         void'(read_plusarg("knee", knee));
         void'(read_plusarg("noise_white", noise_white));
@@ -90,12 +92,12 @@ module tundra_rx_model #(
         return $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * PI * uniform());
     endfunction
 
-    // Compress the drive softly towards the swing
+    // Bend the drive and compress it softly towards the swing
     // x / (1 + |x|^n)^(1/n) is linear for small x and limits at 1.
-    function automatic real compress(real drive);
+    function automatic real transfer(real drive);
         real x;
         if (v_swing <= 0.0) return 0.0;
-        x = drive / v_swing;
+        x = (drive + expansion * drive * drive) / v_swing;
         return v_swing * x / ((1.0 + (x < 0.0 ? -x : x) ** knee) ** (1.0 / knee));
     endfunction
 
@@ -115,7 +117,7 @@ module tundra_rx_model #(
         colour_last = colour;
 
         // drive the pole pair
-        drive = compress(zt_ohm * current) + zt_ohm * noise;
+        drive = transfer(zt_ohm * current) + zt_ohm * noise;
         omega = 2.0 * PI * f0_hz;
         slope = slope + STEP_S * (omega * omega * (drive - level) - omega / q * slope);
         level = level + STEP_S * slope;
@@ -125,8 +127,8 @@ module tundra_rx_model #(
     // Latch the window comparators
     // The replicas sit where the core's output sits at 3.5 and 11.5 units.
     always @(posedge cmp_strobe) begin
-        above_hi <= v_out + offset_v > v_dark - compress(replica_zt_ohm * window_hi * unit_a);
-        above_lo <= v_out + offset_v > v_dark - compress(replica_zt_ohm * window_lo * unit_a);
+        above_hi <= v_out + offset_v > v_dark - transfer(replica_zt_ohm * window_hi * unit_a);
+        above_lo <= v_out + offset_v > v_dark - transfer(replica_zt_ohm * window_lo * unit_a);
     end
 
 endmodule

@@ -73,7 +73,7 @@ def load_parameters(path):
             parameters[name] = float(value)
         except ValueError:
             raise FitError(f"{path} has a line that is not name=value: {line}")
-    for name in ["zt_ohm", "v_dark", "v_swing", "knee"]:
+    for name in ["zt_ohm", "v_dark", "expansion", "v_swing", "knee"]:
         if name not in parameters:
             raise FitError(f"{path} has no {name}")
     return parameters
@@ -166,7 +166,9 @@ def plot_dc_transfer(spec):
     table = load(os.path.join(folder, "transistor_dc.dat"), 2)
     parameters = load_parameters(os.path.join(folder, "model_parameters.txt"))
     current = table[:, 0]
-    fitted = parameters["v_dark"] - compress(parameters["zt_ohm"] * current, parameters["v_swing"], parameters["knee"])
+    linear = parameters["zt_ohm"] * current
+    drive = linear + parameters["expansion"] * linear ** 2
+    fitted = parameters["v_dark"] - compress(drive, parameters["v_swing"], parameters["knee"])
     model_axes.plot(current * 1e3, table[:, 1], label="extracted core")
     model_axes.plot(current * 1e3, fitted, "--", label="model fit")
     model_axes.set_xlim(0, current[-1] * 1e3)

@@ -81,19 +81,22 @@ class NoiseFit(unittest.TestCase):
 class CompressionFit(unittest.TestCase):
     current = numpy.arange(0, 400e-6, 5e-6)
 
-    def transfer(self, swing, knee):
-        voltage = 0.73 - compress(2000 * self.current, swing, knee)
-        # the clamp lifts the output again past its lowest point
-        lowest = int(numpy.argmax(self.current > 0.5 / 2000))
-        voltage[lowest:] += 1000 * (self.current[lowest:] - self.current[lowest])
+    def transfer(self, expansion, swing, knee):
+        linear = 2000 * self.current
+        voltage = 0.73 - compress(linear + expansion * linear ** 2, swing, knee)
+        # the clamp lifts the output again from 300 uA
+        lowest = int(numpy.argmax(self.current >= 300e-6))
+        voltage[lowest:] = voltage[lowest] + 1000 * (self.current[lowest:] - self.current[lowest])
         return voltage
 
     def test_known_knee(self):
-        print("fit: a swing of 0.45 V with a knee of 8")
-        result = fit_compression(self.current, self.transfer(0.45, 8), 2000)
+        print("fit: a swing of 0.45 V with a knee of 20 and an expansion of 0.05/V")
+        result = fit_compression(self.current, self.transfer(0.05, 0.45, 20), 2000)
         self.assertAlmostEqual(result["v_dark"], 0.73, delta=1e-9)
+        self.assertAlmostEqual(result["expansion"] / 0.05, 1, delta=0.1)
         self.assertAlmostEqual(result["v_swing"] / 0.45, 1, delta=0.02)
-        self.assertAlmostEqual(result["knee"] / 8, 1, delta=0.1)
+        self.assertAlmostEqual(result["knee"] / 20, 1, delta=0.15)
+        self.assertLess(result["residual_mv"], 1)
 
     def test_rising_output(self):
         print("fit: an output that rises with light is refused")
@@ -103,7 +106,12 @@ class CompressionFit(unittest.TestCase):
     def test_sweep_not_from_zero(self):
         print("fit: a sweep that does not start in the dark is refused")
         with self.assertRaises(FitError):
-            fit_compression(self.current + 1e-6, self.transfer(0.45, 8), 2000)
+            fit_compression(self.current + 1e-6, self.transfer(0.05, 0.45, 20), 2000)
+
+    def test_no_compression(self):
+        print("fit: a transfer with no floor within the sweep is refused")
+        with self.assertRaises(FitError):
+            fit_compression(self.current, 0.9 - 2000 * self.current, 2000)
 
 
 class Eye(unittest.TestCase):
