@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac loop noise dc dac power selftest recovery op model logic
 CORNERS := tt_027C_1v80 ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
-.PHONY: all netlists cosim model logic flow datasheet-plots layout layout-picture check-tools sim test unit signoff headroom pending crossings clean
+.PHONY: all netlists cosim model logic flow fault-model datasheet-plots layout layout-picture check-tools sim test unit signoff headroom pending crossings clean
 
 all: sim
 
@@ -113,6 +113,17 @@ crossings: netlists cosim layout
 # run the sequencer's OpenROAD flow and time it at the slow and fast corners
 flow:
 	@$(PYTHON) flow/run_flow.py
+
+# show the R_L fault's effect on the model
+# The fault is applied to a copy of the tracked sources, and the model bench
+# runs there at tt_027C_1v80, so that its bandwidth can be read against the
+# clean design's.
+fault-model:
+	@rm -rf build/fault-model && mkdir -p build/fault-model
+	@git ls-files | tar cf - -T - | tar xf - -C build/fault-model
+	@cd build/fault-model && patch -s -p1 <tests/faults/rl_half_length.patch && $(MAKE) -s netlists layout model
+	@echo "== model bench with R_L at half length"
+	@cd build/fault-model && signoff sim signoff/tundra.toml model --corner tt_027C_1v80 --samples 0 | head -n 1
 
 # draw the datasheet plots from the last signoff run
 datasheet-plots:
