@@ -189,7 +189,144 @@ through unity.
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from one run, the ``signoff run signoff/tundra.toml`` inside
+``.ci/run`` on a clean clone of this release's sources (2026-12-22), with 5
+mismatch samples at each corner and 30 for the DAC. The worst value over the
+five corners, and over ss_n40C_1v62 with low resistors and capacitors where
+a row runs there, is given with its corner. The transistor rows simulate the
+core from its extracted layout and the other cells from their schematics.
+The flow rows time the routed sequencer with its extracted parasitics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 17 16 9 13
+
+   * - Figure
+     - Limit
+     - Value
+     - Corner
+     - Bench
+     - Source
+   * - Transimpedance at DC, typical
+     - 65.5 to 66.5 dBohm
+     - 66.20 dBohm
+     - tt_027C_1v80
+     - ac
+     - extracted layout
+   * - Transimpedance at DC, every corner
+     - 64 to 68 dBohm
+     - 64.69 to 67.71 dBohm
+     - ff_n40C_1v98 to ss_125C_1v62
+     - ac
+     - extracted layout
+   * - Bandwidth at -3 dB
+     - at least 350 MHz
+     - 392.4 MHz at least
+     - ss_125C_1v62
+     - ac
+     - extracted layout
+   * - Peaking
+     - at most 1.5 dB
+     - 0.42 dB at most
+     - ff_n40C_1v98
+     - ac
+     - extracted layout
+   * - Phase margin, core loop
+     - at least 50 deg
+     - 61.5 deg at least
+     - ff_n40C_1v98
+     - loop
+     - extracted layout
+   * - Phase margin, replica loops
+     - at least 50 deg
+     - 64.0 deg at least
+     - ff_n40C_1v98
+     - loop
+     - schematic
+   * - Input noise, output noise to 350 MHz over ZT
+     - at most 200 nA rms
+     - 118.0 nA rms at most
+     - ff_125C_1v98
+     - noise
+     - extracted layout
+   * - DC transfer from its best straight line, 0 to 100 uA
+     - at most 2% of full scale
+     - 0.18% at most
+     - ss_n40C_1v62
+     - dc
+     - extracted layout
+   * - Test DAC code error, untrimmed, 30 samples
+     - at most 5%
+     - 4.23% at most
+     - ff_n40C_1v98
+     - dac
+     - extracted layout
+   * - Power in normal operation
+     - at most 12 mW
+     - 8.25 mW
+     - tt_027C_1v80
+     - power
+     - extracted layout
+   * - Self-test with the sequencer in d_cosim
+     - pass
+     - pass in all 26 runs
+     - every corner
+     - selftest
+     - extracted layout
+   * - Start-up, error after a 200 ns supply ramp
+     - at most 5 mV
+     - 0.21 mV at most
+     - ff_125C_1v98
+     - power
+     - extracted layout
+   * - Recovery after a 1 mA pulse (stretch)
+     - at most 5 ns
+     - 4.5 to 7.9 ns, missed
+     - ss_125C_1v62 worst
+     - recovery
+     - extracted layout
+   * - Model bandwidth against the transistors
+     - at most 10%
+     - 1.15% at most
+     - ss_n40C_1v62_rclow
+     - model
+     - model
+   * - Eye at 500 Mb/s, PRBS7, 10 uApp, with noise (stretch)
+     - at least 70%
+     - 88.87% at least
+     - ff_125C_1v98
+     - model
+     - model
+   * - Sequencer bench, failed checks
+     - 0
+     - 0 of 56
+     - typical model
+     - logic
+     - model
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     - Icarus
+     - logic
+     - RTL
+   * - Routing and DRC violations of the sequencer
+     - 0
+     - 0
+     - sky130hd
+     - flow
+     - extracted layout
+   * - Setup slack at 50 MHz with a 5% derate, slow / fast
+     - at least 0 ns
+     - 13.40 / 15.12 ns
+     - ss_n40C_1v60 / ff_n40C_1v95
+     - flow
+     - extracted layout
+   * - Hold slack with a 5% derate, slow / fast
+     - at least 0 ns
+     - 0.559 / 0.157 ns
+     - ss_n40C_1v60 / ff_n40C_1v95
+     - flow
+     - extracted layout
 
 Main curves
 -----------
@@ -347,13 +484,19 @@ flip-flops, with 1245 um2 of cells on a die of 4297 um2. It is routed with no
 DRC or antenna violation, and is timed one corner at a time at 50 MHz with the
 flow's own extracted parasitics and a 5% derate on every cell and net delay.
 The slow corner is the ss_n40C_1v60 library, which is slower than ss_100C_1v60
-at that supply, and the fast corner is ff_n40C_1v95. SEQUENCER_SLACK
+at that supply, and the fast corner is ff_n40C_1v95.
+The worst setup path is the reset's recovery check, because rst_n carries a
+4 ns input budget, and the worst hold path is the strobe synchroniser's
+second flip-flop at the fast corner.
 
 Known limits
 ------------
 
 The recovery after a 1 mA input pulse is a stretch row of the specification
-and is not met. RECOVERY_FIGURES
+and is not met. The output returns within 12.5 mV of its dark level
+4.5 ns after the pulse at the best corner and 7.9 ns at ss_125C_1v62
+(extracted layout), and misses 5 ns at five of the six corners where it runs.
+The input peaks at 1.35 V at tt_027C_1v80 during the pulse.
 
 The self-test cannot see DAC bits 0 and 1, nor a transimpedance that is too
 high by less than 44% (see Self-test). The model is fitted at one corner per

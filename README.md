@@ -50,9 +50,19 @@ given with the place where it fell.
 | Self-test, typical | pass | pass | tt_027C_1v80 | selftest | extracted core | met |
 | Self-test, every corner | pass | pass in all 25 runs | every corner | selftest | extracted core | met |
 | Recovery after 1 mA (stretch) | at most 5 ns | 7.88 | ss_125C_1v62 | recovery | extracted core | missed, printed |
-| Model bandwidth | at most 10% | none | | model | model | not built |
-| Eye at 500 Mb/s (stretch) | at least 70% | none | | model | model | not built |
-| Sequencer bench, reset test, flow | as locked | none | | logic, flow | | not built |
+| Model bandwidth against the transistors | at most 10% | 1.15 | ss_n40C_1v62_rclow | model | model fitted to the extracted core | met |
+| Eye at 500 Mb/s, PRBS7, 10 uApp (stretch) | at least 70% | 88.87 | ff_125C_1v98 | model | model | met |
+| Sequencer bench, failed checks | 0 | 0 of 56 | typical model | logic | model and RTL | met |
+| Sequencer bench, checks | at least 4 | 56 | typical model | logic | model and RTL | met |
+| Outputs unknown after reset | 0 | 0 | Icarus | logic | RTL | met |
+| Routing and DRC violations | 0 | 0 | sky130hd | flow | routed sequencer | met |
+| Derate | at least 5% | 5% | sky130hd | flow | routed sequencer | met |
+| Setup slack, slow / fast | at least 0 ns | 13.40 / 15.12 | ss_n40C_1v60 / ff_n40C_1v95 | flow | routed sequencer | met |
+| Hold slack, slow / fast | at least 0 ns | 0.559 / 0.157 | ss_n40C_1v60 / ff_n40C_1v95 | flow | routed sequencer | met |
+
+Both configurations end in SIGNOFF PASS, and signoff/pending holds no row.
+The model bench and its rows run at every corner, since their rows name no
+corner, and the model is fitted to the transistors of each corner in turn.
 
 The project adds three rows of its own to the configuration. The crossing of
 slow transistors with low resistors and capacitors once missed the
@@ -80,8 +90,57 @@ over the 5 samples at tt is 97.5 nA rms. The operating-point check
 (`make crossings`, outside CI) meet every row, and are recorded in
 [doc/crossings.rst](doc/crossings.rst).
 
-Everything that is not met or not built yet stands in
-[signoff/pending](signoff/pending), which CI prints.
+Anything not met or not built would stand in
+[signoff/pending](signoff/pending), which CI prints. It holds no row now, and
+only a comment on the recovery stretch row.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide to
+the IP, with its ports, operating conditions, main curves, the self-test's
+coverage and the model's parameters.
+
+## Real-number model
+
+model/tundra_rx_model.sv models the receiver in SystemVerilog with real
+numbers at a fixed 1 ps step in Verilator. It carries the DC transimpedance,
+a peaked pole pair, a second-order term and soft compression of the DC
+transfer, input-referred noise from a seeded generator, and the test DAC,
+the replicas' window and the comparators. The model bench (benches/model.py,
+a command bench) runs the ac, noise and dc analyses of the receiver at the
+corner of the run through ngspice, fits the parameters (model/fit.py), and
+runs the model for its bandwidth, its eye and its noise.
+
+| Corner | Transistor bandwidth | Model bandwidth | Error | Eye | Input noise, transistors / model |
+|---|---|---|---|---|---|
+| tt_027C_1v80 | 512.7 MHz | 515.0 MHz | 0.46% | 90.2% | 97.4 / 106.1 nA |
+| ss_n40C_1v62 | 432.1 MHz | 429.7 MHz | 0.57% | 92.0% | 85.3 / 91.4 nA |
+| ss_125C_1v62 | 398.7 MHz | 398.5 MHz | 0.06% | 89.5% | 110.9 / 118.3 nA |
+| ff_n40C_1v98 | 623.6 MHz | 620.9 MHz | 0.44% | 89.4% | 90.0 / 99.4 nA |
+| ff_125C_1v98 | 461.0 MHz | 463.8 MHz | 0.60% | 88.9% | 116.7 / 127.7 nA |
+| ss_n40C_1v62_rclow | 433.2 MHz | 428.2 MHz | 1.15% | 91.2% | 90.6 / 98.1 nA |
+
+The figures above come from the same signoff run, one run a corner without
+mismatch. The transistor figures are from the extracted core, and the noise
+is integrated from 1 to 350 MHz. The model's noise stays 6 to 11% above the
+transistors', because its f^2 term, fitted from 10 to 700 MHz, overshoots at
+the top of the band.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy, and each is caught in
+CI.
+
+| Fault | Configuration | Fails | Figure under the fault |
+|---|---|---|---|
+| Rf at half its length in schematic and layout | tundra | zt_typical | 61.17 dBohm at tt_027C_1v80 |
+| R_L at half its length in schematic and layout | tundra | bandwidth | 309.2 MHz at ss_125C_1v62 sample 1, 9 of 25 runs below 350 MHz |
+| the sequencer judges only three of the four decisions | tundra | logic_bench | 2 failed checks (gain 30% low, above_lo stuck at 1) |
+| the follower without its deep n-well | tia_core | lvs | LVS mismatch |
+
+The R_L fault halves the loop gain, and the model follows it. `make
+fault-model` runs the model bench on a copy with the fault at tt_027C_1v80,
+where the transistors give 445.5 MHz and the model 444.1 MHz, against
+512.7 MHz and 515.0 MHz for the clean design (the run of 2026-12-22 on this
+commit's sources).
 
 ## Peaking inductor
 
@@ -125,18 +184,43 @@ the schematic (525 against 568 MHz), mostly on vc. The top level's estimated
 wire loads now hold only the top-level routes (vc to the comparators, the
 replicas' vc and the bias lines).
 
+## Sequencer
+
+rtl/selftest_seq.sv is the self-test sequencer. The logic bench
+(benches/logic.py) runs a self-checking testbench around the sequencer and
+the model in Verilator (benches/logic/selftest_bench.sv), with a good part, a
+dead signal path, a gain 30% low, a dead DAC bit 2, each comparator stuck, a
+strobe repeated during a test and a reset in the middle of one. It also runs a
+dead DAC bit 0 and a gain 30% high, which the window cannot see, and checks
+that pass then stays high as the analysis predicts. A reset test in Icarus
+(benches/logic/reset_test.sv) counts outputs that are unknown during and after
+reset.
+
+flow/run_flow.py takes the sequencer through the PDK's stock
+OpenROAD-flow-scripts on sky130hd at 50 MHz, and then times the routed design
+with OpenSTA at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) libraries, one
+at a time, with the flow's extracted parasitics and a 5% derate. It
+synthesises to 158 cells with 21 flip-flops on a die of 4297 um2.
+
 ## Using the project
 
 You need the tools that the project runs: `signoff` (the sign-off command of
-this machine), ngspice 45, xschem, Verilator, the sky130A PDK under
-`PDK_ROOT`, Magic, Python 3 with NumPy, make and a C++ compiler. Only a run whose last
+this machine), ngspice 45, xschem, Verilator, Icarus Verilog, the sky130A PDK
+under `PDK_ROOT`, Magic, OpenROAD-flow-scripts under `FLOW_HOME` (with
+OpenROAD, OpenSTA and Yosys), Python 3 with NumPy, matplotlib and Pillow,
+make and a C++ compiler. Only a run whose last
 line is SIGNOFF PASS is signed off. While rows stand in signoff/pending, the
 run ends in SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the cells, builds the sequencer's d_cosim library, runs every bench at tt_027C_1v80 through `signoff sim` and prints the results table |
-| `make test` | what CI runs: the build and the layout, the tests of the measurement code and the co-simulation cases, `signoff run` on each configuration in signoff/, the operating-point check at every corner, and the pending list |
+| `make` | netlists the cells, builds the sequencer's d_cosim library, the model's and the logic bench's binaries, runs every bench at tt_027C_1v80 through `signoff sim` and prints the results table |
+| `make test` | what CI runs: the build and the layout, the tests of the measurement code, the model fit, the flow's reports and the co-simulation cases, `signoff run` on each configuration in signoff/, the datasheet plots, the operating-point check at every corner, and the pending list |
+| `make model` | builds the model bench's binary (build/model/obj/model_bench) |
+| `make logic` | builds the sequencer bench's binary (build/logic/obj/selftest_bench) |
+| `make flow` | runs the sequencer's OpenROAD flow and prints its slack and violations (about 70 s) |
+| `make fault-model` | runs the model bench on a copy with the R_L fault |
+| `make datasheet-plots` | draws doc/plots/ from the last `signoff run signoff/tundra.toml` |
 | `make headroom` | the operating-point report at every corner, which fails below 50 mV above V_dsat |
 | `make layout` | draws the core into build/layout/tia_core.gds |
 | `make layout-picture` | draws doc/tia_core_layout.png from the layout |
@@ -173,9 +257,11 @@ and the whole of `.ci/run` on a clean clone took 600 s.
 | cells/ | leaf cells as xschem schematics: tia_core, tia_replica, bias_tree, test_dac, comparator |
 | netlist/ | the top level tundra_rx and its estimated wire loads |
 | layout/ | the Magic script that draws tia_core |
-| scripts/ | the d_cosim build, the layout picture and the crossings run |
+| scripts/ | the d_cosim build, the layout picture, the crossings run and the datasheet plots |
 | rtl/ | the self-test sequencer and its d_cosim wrapper |
-| benches/ | ngspice benches, the bench models and the measurement code |
+| model/ | the real-number model, its bench for Verilator and its parameter fit |
+| flow/ | the sequencer's OpenROAD flow configuration, constraints and script |
+| benches/ | ngspice benches, the model and logic command benches, the sequencer's testbenches, the bench models and the measurement code |
 | signoff/ | the receiver's and the drawn core's configurations, the locked limits and the pending list |
-| tests/ | tests of the measurement code, co-simulation cases and planted faults |
-| doc/ | design review table, design notes, crossings record and layout picture |
+| tests/ | tests of the measurement code, the model fit and the flow script, test cases and planted faults |
+| doc/ | datasheet and its plots, design review table, design notes, crossings record and layout picture |
