@@ -287,13 +287,13 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - extracted layout
    * - Model bandwidth against the transistors
      - at most 10%
-     - 1.15% at most
+     - 1.14% at most
      - ss_n40C_1v62_rclow
      - model
      - model
    * - Eye at 500 Mb/s, PRBS7, 10 uApp, with noise (stretch)
      - at least 70%
-     - 88.87% at least
+     - 88.88% at least
      - ff_125C_1v98
      - model
      - model
@@ -334,8 +334,9 @@ Main curves
 Every curve is drawn by scripts/datasheet_plots.py (``make datasheet-plots``)
 from the run folders of the last ``signoff run signoff/tundra.toml``. The
 transistor curves come from the extracted core with the other cells from
-their schematics, one curve a corner (the nominal run at tt_027C_1v80 and the
-first mismatch sample elsewhere). The eye comes from the real-number model.
+their schematics, one curve a corner. Each curve is the nominal run where the
+signoff run has one and the first mismatch sample elsewhere, as its legend
+says. The eye comes from the real-number model.
 
 .. image:: plots/transimpedance.png
    :alt: transimpedance against frequency at the five corners

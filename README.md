@@ -50,8 +50,8 @@ given with the place where it fell.
 | Self-test, typical | pass | pass | tt_027C_1v80 | selftest | extracted core | met |
 | Self-test, every corner | pass | pass in all 25 runs | every corner | selftest | extracted core | met |
 | Recovery after 1 mA (stretch) | at most 5 ns | 7.88 | ss_125C_1v62 | recovery | extracted core | missed, printed |
-| Model bandwidth against the transistors | at most 10% | 1.15 | ss_n40C_1v62_rclow | model | model fitted to the extracted core | met |
-| Eye at 500 Mb/s, PRBS7, 10 uApp (stretch) | at least 70% | 88.87 | ff_125C_1v98 | model | model | met |
+| Model bandwidth against the transistors | at most 10% | 1.14 | ss_n40C_1v62_rclow | model | model fitted to the extracted core | met |
+| Eye at 500 Mb/s, PRBS7, 10 uApp (stretch) | at least 70% | 88.88 | ff_125C_1v98 | model | model | met |
 | Sequencer bench, failed checks | 0 | 0 of 56 | typical model | logic | model and RTL | met |
 | Sequencer bench, checks | at least 4 | 56 | typical model | logic | model and RTL | met |
 | Outputs unknown after reset | 0 | 0 | Icarus | logic | RTL | met |
@@ -111,12 +111,12 @@ runs the model for its bandwidth, its eye and its noise.
 
 | Corner | Transistor bandwidth | Model bandwidth | Error | Eye | Input noise, transistors / model |
 |---|---|---|---|---|---|
-| tt_027C_1v80 | 512.7 MHz | 515.0 MHz | 0.46% | 90.2% | 97.4 / 106.1 nA |
-| ss_n40C_1v62 | 432.1 MHz | 429.7 MHz | 0.57% | 92.0% | 85.3 / 91.4 nA |
-| ss_125C_1v62 | 398.7 MHz | 398.5 MHz | 0.06% | 89.5% | 110.9 / 118.3 nA |
+| tt_027C_1v80 | 512.7 MHz | 515.0 MHz | 0.46% | 90.3% | 97.4 / 106.1 nA |
+| ss_n40C_1v62 | 432.1 MHz | 429.7 MHz | 0.56% | 92.1% | 85.3 / 91.4 nA |
+| ss_125C_1v62 | 398.7 MHz | 398.5 MHz | 0.06% | 89.6% | 110.9 / 118.3 nA |
 | ff_n40C_1v98 | 623.6 MHz | 620.9 MHz | 0.44% | 89.4% | 90.0 / 99.4 nA |
 | ff_125C_1v98 | 461.0 MHz | 463.8 MHz | 0.60% | 88.9% | 116.7 / 127.7 nA |
-| ss_n40C_1v62_rclow | 433.2 MHz | 428.2 MHz | 1.15% | 91.2% | 90.6 / 98.1 nA |
+| ss_n40C_1v62_rclow | 433.2 MHz | 428.3 MHz | 1.14% | 91.4% | 90.6 / 98.1 nA |
 
 The figures above come from the same signoff run, one run a corner without
 mismatch. The transistor figures are from the extracted core, and the noise
@@ -231,24 +231,28 @@ CI runs `.ci/run`, which installs its packages and calls `make test`.
 
 ## Run times
 
-The times below are wall-clock times of one ngspice run (single thread) in the
-signoff run of `.ci/run` on a clean clone of this commit's sources, on an
-8-core machine.
+The times below are wall-clock times of one run (ngspice on a single thread,
+or the command bench as a whole) in the signoff run of `.ci/run` on a clean
+clone of this commit's sources, on an 8-core machine.
 
 | Bench | Runs | Mean | Longest | Total |
 |---|---|---|---|---|
-| ac (with the inductor sweep) | 31 | 6.4 s | 9.2 s | 198 s |
-| loop | 25 | 17.9 s | 33.5 s | 447 s |
-| noise | 25 | 2.6 s | 3.3 s | 64 s |
-| dc | 25 | 16.4 s | 37.8 s | 409 s |
-| dac | 150 | 12.6 s | 25.6 s | 1892 s |
-| power | 5 | 6.9 s | 8.3 s | 34 s |
-| selftest | 26 | 45.2 s | 50.0 s | 1176 s |
-| recovery | 6 | 30.6 s | 32.5 s | 183 s |
+| ac (with the inductor sweep) | 31 | 5.2 s | 6.2 s | 162 s |
+| loop | 25 | 14.3 s | 24.2 s | 357 s |
+| noise | 25 | 2.0 s | 2.6 s | 51 s |
+| dc | 25 | 11.0 s | 27.2 s | 276 s |
+| dac | 150 | 10.6 s | 19.7 s | 1595 s |
+| power | 5 | 6.3 s | 6.5 s | 31 s |
+| selftest | 26 | 44.6 s | 55.7 s | 1160 s |
+| recovery | 6 | 30.1 s | 31.4 s | 181 s |
+| model (block runs, fit and model runs) | 6 | 37.9 s | 48.8 s | 227 s |
+| logic (Verilator bench and Icarus reset test) | 1 | 5.5 s | 5.5 s | 5 s |
+| flow (OpenROAD flow and timing) | 1 | 66.5 s | 66.5 s | 67 s |
 
 The extracted core has one device a finger, which makes each run about twice
-as long as on the schematic. The spec check of that run took 559 s on 8 cores,
-and the whole of `.ci/run` on a clean clone took 600 s.
+as long as on the schematic. The spec check of that run took 564 s on 8 cores
+and its three faults 72 s, and the whole of `.ci/run` on a clean clone took
+682 s.
 
 ## Layout of the repository
 
