@@ -105,8 +105,7 @@ def main():
         "noise_white": density["noise_white"],
         "noise_f2": density["noise_f2"],
     }
-    write_parameters(os.path.join(folder, "model_parameters.txt"), parameters)
-    arguments = [f"+{name}={value:.6e}" for name, value in parameters.items()]
+    arguments = write_parameters(os.path.join(folder, "model_parameters.txt"), parameters)
     print(f"model: zt {response['zt_ohm']:.1f} Ohm, f0 {response['f0_hz'] / 1e6:.1f} MHz, q {response['q']:.3f}, "
           f"fit within {response['residual_db']:.3f} dB", flush=True)
     print(f"model: expansion {compression['expansion']:.4f}/V, swing {compression['v_swing']:.3f} V, knee {compression['knee']:.1f}, "

@@ -251,10 +251,13 @@ def density_noise_rms(frequency, density, low_hz, high_hz):
     return math.sqrt(numpy.sum((power[1:] + power[:-1]) / 2 * numpy.diff(frequency)))
 
 
-# write the parameters as the model's plusargs, one a line
+# write the parameters as the model's plusargs, one a line, and return them
 def write_parameters(path, parameters):
+    arguments = []
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise FitError(f"parameter {name} is not finite")
+        arguments.append(f"+{name}={value:.6e}")
     with open(path, "w") as handle:
-        for name, value in parameters.items():
-            if not math.isfinite(value):
-                raise FitError(f"parameter {name} is not finite")
-            handle.write(f"+{name}={value:.6e}\n")
+        handle.write("\n".join(arguments) + "\n")
+    return arguments

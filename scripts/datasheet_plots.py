@@ -131,6 +131,16 @@ def save(figure, name):
     print(f"wrote {os.path.relpath(path, ROOT)} ({os.path.getsize(path) // 1024} kB)", flush=True)
 
 
+# label the axes of a transimpedance plot
+def label_response(axes, title):
+    axes.set_xlim(*AC_RANGE_HZ)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("transimpedance (dBΩ)")
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+
+
 # draw the transimpedance at every corner
 def plot_transimpedance(spec):
     figure, axes = new_figure(CORE_NOTE)
@@ -138,12 +148,7 @@ def plot_transimpedance(spec):
         folder, label = find_run(spec, "ac", corner)
         frequency, level = load_response(folder, CHOSEN_NH)
         axes.semilogx(frequency, level, label=label)
-    axes.set_xlim(*AC_RANGE_HZ)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("transimpedance (dBΩ)")
-    axes.set_title(f"Transimpedance with {CHOSEN_NH} nH, extracted core", fontsize=10)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
+    label_response(axes, f"Transimpedance with {CHOSEN_NH} nH, extracted core")
     return figure
 
 
@@ -219,12 +224,7 @@ def plot_inductor_sweep(spec):
         frequency, level = load_response(folder, inductor_nh)
         chosen = " (chosen)" if inductor_nh == CHOSEN_NH else ""
         axes.semilogx(frequency, level, label=f"{inductor_nh} nH{chosen}")
-    axes.set_xlim(*AC_RANGE_HZ)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("transimpedance (dBΩ)")
-    axes.set_title(f"Chip inductor sweep, {label}, extracted core", fontsize=10)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
+    label_response(axes, f"Chip inductor sweep, {label}, extracted core")
     return figure
 
 
