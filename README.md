@@ -237,22 +237,22 @@ clone of this commit's sources, on an 8-core machine.
 
 | Bench | Runs | Mean | Longest | Total |
 |---|---|---|---|---|
-| ac (with the inductor sweep) | 31 | 5.2 s | 6.2 s | 162 s |
-| loop | 25 | 14.3 s | 24.2 s | 357 s |
-| noise | 25 | 2.0 s | 2.6 s | 51 s |
-| dc | 25 | 11.0 s | 27.2 s | 276 s |
-| dac | 150 | 10.6 s | 19.7 s | 1595 s |
-| power | 5 | 6.3 s | 6.5 s | 31 s |
-| selftest | 26 | 44.6 s | 55.7 s | 1160 s |
-| recovery | 6 | 30.1 s | 31.4 s | 181 s |
-| model (block runs, fit and model runs) | 6 | 37.9 s | 48.8 s | 227 s |
-| logic (Verilator bench and Icarus reset test) | 1 | 5.5 s | 5.5 s | 5 s |
-| flow (OpenROAD flow and timing) | 1 | 66.5 s | 66.5 s | 67 s |
+| ac (with the inductor sweep) | 31 | 5.4 s | 6.5 s | 166 s |
+| loop | 25 | 17.1 s | 31.8 s | 427 s |
+| noise | 25 | 2.4 s | 3.4 s | 60 s |
+| dc | 25 | 12.8 s | 35.0 s | 321 s |
+| dac | 150 | 12.6 s | 25.8 s | 1893 s |
+| power | 5 | 6.1 s | 6.4 s | 30 s |
+| selftest | 26 | 44.7 s | 49.2 s | 1162 s |
+| recovery | 6 | 29.2 s | 30.9 s | 175 s |
+| model (block runs, fit and model runs) | 6 | 39.9 s | 54.1 s | 240 s |
+| logic (Verilator bench and Icarus reset test) | 1 | 4.7 s | 4.7 s | 5 s |
+| flow (OpenROAD flow and timing) | 1 | 61.7 s | 61.7 s | 62 s |
 
 The extracted core has one device a finger, which makes each run about twice
-as long as on the schematic. The spec check of that run took 564 s on 8 cores
-and its three faults 72 s, and the whole of `.ci/run` on a clean clone took
-682 s.
+as long as on the schematic. The spec check of that run took 614 s on 8 cores
+and its three faults 70 s, and the whole of `.ci/run` on a clean clone took
+733 s.
 
 ## Layout of the repository
 
