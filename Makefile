@@ -3,13 +3,13 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-CELLS := tia_core tia_replica bias_tree test_dac comparator
+CELLS := tia_core tia_replica bias_tree test_dac comparator gain_loop
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac loop noise dc dac power selftest recovery op model logic
+BENCHES := ac loop noise dc dac power selftest recovery op model logic dcwide eyewide psrr
 CORNERS := tt_027C_1v80 ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
-.PHONY: all netlists cosim model logic flow fault-model datasheet-plots layout layout-picture check-tools sim test unit signoff headroom pending crossings clean
+.PHONY: all netlists stimuli cosim model logic flow fault-model datasheet-plots layout layout-picture check-tools sim test unit signoff headroom pending crossings clean
 
 all: sim
 
@@ -44,6 +44,13 @@ layout: | check-tools
 layout-picture: layout
 	@$${PYTHON_EXE:-python3} scripts/layout_png.py
 
+# write the PRBS7 light of the wide-range eye bench
+stimuli: build/stimuli/prbs7_light.spice
+
+build/stimuli/prbs7_light.spice: scripts/prbs7_light.py benches/measure.py
+	@mkdir -p build/stimuli
+	@$(PYTHON) scripts/prbs7_light.py --bits 1800 $@
+
 # build the sequencer library for d_cosim
 cosim: build/cosim/selftest_cosim.so
 
@@ -70,7 +77,7 @@ build/logic/obj/selftest_bench: rtl/selftest_seq.sv model/tundra_rx_model.sv ben
 	  rtl/selftest_seq.sv model/tundra_rx_model.sv benches/logic/selftest_bench.sv >build/logic/verilator.log 2>&1 || { tail -n 20 build/logic/verilator.log >&2; exit 1; }
 
 # run every bench at typical and print the rows
-sim: netlists cosim model logic layout
+sim: netlists stimuli cosim model logic layout
 	@for bench in $(BENCHES); do \
 	  view=; if [ $$bench = op ]; then view=--schematic; fi; \
 	  echo "== $$bench"; signoff sim signoff/tundra.toml $$bench --corner tt_027C_1v80 $$view || exit 1; \
@@ -82,7 +89,7 @@ sim: netlists cosim model logic layout
 	done
 
 # run what CI runs
-test: netlists cosim model logic layout unit signoff datasheet-plots headroom pending
+test: netlists stimuli cosim model logic layout unit signoff datasheet-plots headroom pending
 
 unit:
 	@echo "== measurement tests"

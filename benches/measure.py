@@ -148,9 +148,211 @@ def dac_error_pct(currents, unit):
     return errors[worst], worst
 
 
+# PRBS7 timing of the wide-range eye bench
+BIT_S = 2e-9
+EDGE_S = 100e-12
+PATTERN_BITS = 127
+
+# The phase search spans three bits, so that a delay of up to two bits through
+# the package and the receiver still finds its eye.
+SEARCH_BITS = 3
+PHASE_STEPS = 50
+SETTLE_BAND = 0.05
+MIN_SWING_V = 1e-6
+
+
+# bits of PRBS7 (x^7 + x^6 + 1) from the all-ones state
+def prbs7(count):
+    state = 0x7F
+    bits = []
+    for _ in range(count):
+        bits.append((state >> 6) & 1)
+        state = ((state << 1) | (((state >> 6) ^ (state >> 5)) & 1)) & 0x7F
+    return numpy.array(bits, dtype=int)
+
+
+# check that the times rise and that the record is finite
+def check_record(time, *signals):
+    time = numpy.asarray(time, dtype=float)
+    if len(time) < 2 or any(len(signal) != len(time) for signal in signals):
+        raise MeasureError("the record is too short or its columns differ in length")
+    check_finite("the record", [time] + [numpy.asarray(signal, dtype=float) for signal in signals])
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("the record's times do not rise")
+
+
+# start of the pattern, the last sample at the light's idle level
+def pattern_start(time, light):
+    check_record(time, light)
+    light = numpy.asarray(light, dtype=float)
+    peak = light.max()
+    if not peak > 0:
+        raise MeasureError("the record holds no light")
+    moved = numpy.nonzero(numpy.abs(light - light[0]) > 0.01 * peak)[0]
+    if len(moved) == 0:
+        raise MeasureError("the light never leaves its idle level")
+    return float(time[moved[0] - 1])
+
+
+# check the recorded light against PRBS7 at the middle of every whole bit
+def check_light(time, light, start, peak):
+    time = numpy.asarray(time, dtype=float)
+    count = int(numpy.floor((time[-1] - start) / BIT_S + 1e-6))
+    if count < PATTERN_BITS:
+        raise MeasureError(f"the record holds {count} bits of light, less than one pattern")
+    middle = start + (numpy.arange(count) + 0.5) * BIT_S
+    error = numpy.interp(middle, time, light) - peak * prbs7(count)
+    worst = int(numpy.argmax(numpy.abs(error)))
+    if abs(error[worst]) > 0.02 * peak:
+        raise MeasureError(f"the light of bit {worst} is {error[worst] + peak * prbs7(count)[worst]:.4g} A, "
+                           f"not PRBS7 at {peak:.4g} A")
+
+
+# output at one phase of every bit from first on
+def sample_bits(time, voltage, start, first, count, offset):
+    at = start + (first + numpy.arange(count)) * BIT_S + offset
+    if at[-1] > time[-1] + 1e-15:
+        raise MeasureError("the record ends before the last sample")
+    return numpy.interp(at, time, voltage)
+
+
+# eye over the last whole pattern at the best phase
+# The output falls with light, so the opening at one phase is the lowest 0
+# less the highest 1, and the swing is the mean 0 less the mean 1. Only phases
+# with at least half the largest swing are searched, because a phase that
+# barely sees the bits would otherwise win where no phase opens (an output
+# that rises with light). The first pattern is left for the receiver to settle.
+def eye(time, voltage, start):
+    check_record(time, voltage)
+    time = numpy.asarray(time, dtype=float)
+    voltage = numpy.asarray(voltage, dtype=float)
+    last = int(numpy.floor((time[-1] - start) / BIT_S + 1e-6)) - SEARCH_BITS
+    first = last - PATTERN_BITS + 1
+    if first < PATTERN_BITS:
+        raise MeasureError("the record is shorter than two patterns and the phase search")
+    bits = prbs7(last + 1)[first:]
+
+    # sample every phase of the search
+    offsets = numpy.arange(SEARCH_BITS * PHASE_STEPS) * BIT_S / PHASE_STEPS
+    samples = numpy.array([sample_bits(time, voltage, start, first, PATTERN_BITS, offset) for offset in offsets])
+    zeros, ones = samples[:, bits == 0], samples[:, bits == 1]
+    swing = zeros.mean(axis=1) - ones.mean(axis=1)
+    opening = zeros.min(axis=1) - ones.max(axis=1)
+
+    # pick the widest opening among the strong phases, then the largest swing
+    largest = numpy.abs(swing).max()
+    if largest < MIN_SWING_V:
+        raise MeasureError("the eye has no swing at any phase")
+    strong = numpy.nonzero(numpy.abs(swing) >= 0.5 * largest)[0]
+    best = int(strong[numpy.lexsort((numpy.abs(swing[strong]), opening[strong]))[-1]])
+    eye_pct = 100 * opening[best] / abs(swing[best])
+    return {"eye_pct": eye_pct, "swing_v": float(swing[best]), "offset_s": float(offsets[best])}
+
+
+# time from reference until the swing over one pattern stays within 5% of its final value
+# Each window of one pattern ends at its last sample, so the figure includes
+# the window's own length. The final value must hold for one more pattern
+# before the record ends, or the swing has not been seen to settle.
+def settling_s(time, voltage, start, offset, reference):
+    check_record(time, voltage)
+    time = numpy.asarray(time, dtype=float)
+    voltage = numpy.asarray(voltage, dtype=float)
+    count = int(numpy.floor((time[-1] - start - offset) / BIT_S + 1e-6)) + 1
+    if count < 2 * PATTERN_BITS:
+        raise MeasureError("the settling record is shorter than two patterns")
+    samples = sample_bits(time, voltage, start, 0, count, offset)
+    bits = prbs7(count)
+
+    # swing of every window of one pattern
+    zeros = numpy.concatenate([[0], numpy.cumsum(numpy.where(bits == 0, samples, 0))])
+    ones = numpy.concatenate([[0], numpy.cumsum(numpy.where(bits == 1, samples, 0))])
+    zero_count = numpy.concatenate([[0], numpy.cumsum(bits == 0)])
+    one_count = numpy.concatenate([[0], numpy.cumsum(bits == 1)])
+    end = numpy.arange(PATTERN_BITS, count + 1)
+    begin = end - PATTERN_BITS
+    swing = ((zeros[end] - zeros[begin]) / (zero_count[end] - zero_count[begin])
+             - (ones[end] - ones[begin]) / (one_count[end] - one_count[begin]))
+
+    # find the last window outside the band
+    final = swing[-1]
+    if abs(final) < MIN_SWING_V:
+        raise MeasureError("the output has no final swing")
+    outside = numpy.nonzero(numpy.abs(swing - final) > SETTLE_BAND * abs(final))[0]
+    settled = outside[-1] + 1 if len(outside) else 0
+    if settled > len(swing) - 1 - PATTERN_BITS:
+        raise MeasureError("the swing does not hold its final value for one pattern before the record ends")
+    last_bit = settled + PATTERN_BITS - 1
+    return start + last_bit * BIT_S + offset - reference
+
+
+# end of the supply ramp, the first sample at the final supply
+def ramp_end(time, supply):
+    check_record(time, supply)
+    supply = numpy.asarray(supply, dtype=float)
+    if not supply[-1] > 0:
+        raise MeasureError("the supply ends at zero")
+    reached = numpy.nonzero(numpy.abs(supply - supply[-1]) <= 1e-6 * supply[-1])[0]
+    return float(time[reached[0]])
+
+
+# one run of the wide-range bench: time, output, light and supply
+def read_light_record(path, peak):
+    data = read_wrdata(path, 6)
+    time = data[:, 0]
+    if not (numpy.array_equal(time, data[:, 2]) and numpy.array_equal(time, data[:, 4])):
+        raise MeasureError(f"{path} has time columns that differ")
+    output, light, supply = data[:, 1], data[:, 3], data[:, 5]
+    check_record(time, output)
+    if abs(light.max() / peak - 1) > 0.01:
+        raise MeasureError(f"{path} peaks at {light.max():.4g} A of light, not {peak:.4g} A")
+    start = pattern_start(time, light)
+    check_light(time, light, start, peak)
+    return time, output, start, supply
+
+
+# eyes at three peaks, settling from dark and start-up under light
+EYE_RUNS = [("200u", 200e-6, "200 uA"), ("1m", 1e-3, "1 mA"), ("2m", 2e-3, "2 mA")]
+
+
+def eyewide(failures):
+    for name, peak, label in EYE_RUNS:
+        print(f"eyewide: eye at {label}", file=sys.stderr)
+        try:
+            time, output, start, _ = read_light_record(f"eye_{name}.dat", peak)
+            result = eye(time, output, start)
+            print(f"eye_pct_{name} = {result['eye_pct']:.3f}")
+            print(f"swing_v_{name} = {result['swing_v']:.5f}")
+        except MeasureError as error:
+            failures.append(f"eye at {label}: {error}")
+
+    print("eyewide: settling at 2 mA from dark", file=sys.stderr)
+    try:
+        time, output, start, _ = read_light_record("settle.dat", 2e-3)
+        final = eye(time, output, start)
+        print(f"settle_us = {1e6 * settling_s(time, output, start, final['offset_s'], start):.4f}")
+    except MeasureError as error:
+        failures.append(f"settling: {error}")
+
+    print("eyewide: start-up under 2 mA", file=sys.stderr)
+    try:
+        time, output, start, supply = read_light_record("startup.dat", 2e-3)
+        final = eye(time, output, start)
+        settle = settling_s(time, output, start, final["offset_s"], ramp_end(time, supply))
+        print(f"settle_us_startup = {1e6 * settle:.4f}")
+        print(f"eye_pct_2m_startup = {final['eye_pct']:.3f}")
+    except MeasureError as error:
+        failures.append(f"start-up: {error}")
+
+
 def main(argv):
+    if argv[:1] == ["eyewide"]:
+        failures = []
+        eyewide(failures)
+        if failures:
+            raise MeasureError("; ".join(failures))
+        return
     if len(argv) < 2:
-        raise MeasureError("usage: measure.py nonlinearity|dac FILE")
+        raise MeasureError("usage: measure.py nonlinearity|dac FILE, or measure.py eyewide")
     command, arguments = argv[0], argv[1:]
     if command == "nonlinearity":
         data = read_wrdata(arguments[0], 2)

@@ -11,6 +11,7 @@ C {devices/ipin.sym} -400 60 0 0 {name=p4 lab=vbp}
 C {devices/ipin.sym} -400 80 0 0 {name=p5 lab=vbc}
 C {devices/ipin.sym} -400 100 0 0 {name=p6 lab=vbn}
 C {devices/ipin.sym} -400 120 0 0 {name=p7 lab=vbls}
+C {devices/ipin.sym} -400 130 0 0 {name=p10 lab=vgl}
 C {devices/iopin.sym} -400 140 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 160 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=240 nf=48 mult=1 model=nfet_01v8 spiceprefix=X
@@ -72,11 +73,11 @@ C {devices/lab_pin.sym} 700 160 0 0 {name=l25 lab=vbls}
 C {devices/lab_pin.sym} 740 190 0 0 {name=l26 lab=out}
 C {devices/lab_pin.sym} 740 160 0 0 {name=l27 lab=vdd}
 T {0.98 mA level-shift current at tt, 40 times its diode} 780 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 160 0 0 {name=RLS W=5.73 L=2.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 160 0 0 {name=RLS W=5.73 L=1.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 130 0 0 {name=l28 lab=out}
 C {devices/lab_pin.sym} 1080 190 0 0 {name=l29 lab=fs}
 C {devices/lab_pin.sym} 1060 160 0 0 {name=l30 lab=vss}
-T {200 Ohm, 0.2 V of level shift at tt} 1140 195 0 0 0.2 0.2 {}
+T {150 Ohm, 0.15 V of level shift at tt, leaves the follower room to 165 uA at ss_125C_1v62} 1140 195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=RF W=1.41 L=8.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l31 lab=in}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l32 lab=out}
@@ -91,3 +92,12 @@ C {devices/lab_pin.sym} 340 320 0 0 {name=l35 lab=in}
 C {devices/lab_pin.sym} 380 350 0 0 {name=l36 lab=out}
 C {devices/lab_pin.sym} 380 320 0 0 {name=l37 lab=out}
 T {overload clamp, own p-well on out; off to 100 uA, 1 mA near 0.6 V} 420 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 320 0 0 {name=MB L=0.5 W=96 nf=32 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 740 290 0 0 {name=l38 lab=in}
+C {devices/lab_pin.sym} 700 320 0 0 {name=l39 lab=vgl}
+C {devices/lab_pin.sym} 740 350 0 0 {name=l40 lab=vss}
+C {devices/lab_pin.sym} 740 320 0 0 {name=l41 lab=vss}
+T {input sink of the gain loop, 32 fingers of its mirror diode, off in the dark} 780 355 0 0 0.2 0.2 {}

@@ -5,7 +5,10 @@
 .subckt tundra_rx in out iref code3 code2 code1 code0 test_en cmp_strobe above_hi above_lo vdd vss
 
 * signal path
-xcore in out vc vbp vbc vbn vbls vdd vss tia_core
+xcore in out vc vbp vbc vbn vbls vgl vdd vss tia_core
+
+* wide-range gain loop
+xgain in out vgl vbp vbn vdd vss gain_loop
 
 * self-test thresholds
 xreplica_hi ihi vc_hi vbp vbc vbn vbls test_en vdd vss tia_replica
@@ -18,6 +21,6 @@ xbias iref vbp vbc vbn vbls idac ihi ilo test_en vdd vss bias_tree
 xdac idac code3 code2 code1 code0 test_en in vdd vss test_dac
 
 * estimated routing
-xwires vc vc_hi vc_lo vbp vbc vbn vbls vss wire_loads
+xwires vc vc_hi vc_lo vbp vbc vbn vbls vgl vss wire_loads
 
 .ends tundra_rx

@@ -352,6 +352,394 @@ class DacError(unittest.TestCase):
             measure.dac_error_pct(currents, UNIT)
 
 
+# PRBS7 record of the wide-range bench
+# A waveform holds idle until start + delay, then each bit's value with a
+# linear edge of EDGE_S at the start of the bit.
+def bit_waveform(time, start, delay, values, idle):
+    edges = start + delay + numpy.arange(len(values)) * measure.BIT_S
+    corners = numpy.column_stack([edges + measure.EDGE_S, edges + measure.BIT_S])
+    points_t = numpy.concatenate([[start + delay], numpy.ravel(corners)])
+    points_v = numpy.concatenate([[idle], numpy.repeat(values, 2)])
+    return numpy.interp(time, points_t, points_v)
+
+
+DARK_V = 0.73
+SWING_V = 0.4
+START_S = 10e-9
+
+
+# a receiver of fixed swing and delay, with an error on chosen bits
+def eye_record(count=260, delay=0.7e-9, swing=SWING_V, errors=None, start=START_S, idle=0.5):
+    bits = measure.prbs7(count)
+    time = numpy.arange(0, start + (count + 0.5) * measure.BIT_S, 10e-12)
+    levels = DARK_V - swing * bits
+    for index, error in (errors or {}).items():
+        levels[index] += error
+    output = bit_waveform(time, start, delay, levels, DARK_V - swing * idle)
+    return time, output
+
+
+# brute-force swing of every window of one pattern, for the settling oracle
+def window_swings(samples, bits):
+    swings = []
+    for end in range(measure.PATTERN_BITS, len(samples) + 1):
+        window, decided = samples[end - measure.PATTERN_BITS:end], bits[end - measure.PATTERN_BITS:end]
+        swings.append(window[decided == 0].mean() - window[decided == 1].mean())
+    return numpy.array(swings)
+
+
+class Prbs7(unittest.TestCase):
+    def test_first_bits(self):
+        print("prbs7: seven ones, six zeros, then a one")
+        self.assertEqual(list(measure.prbs7(14)), [1] * 7 + [0] * 6 + [1])
+
+    def test_period_and_marks(self):
+        bits = measure.prbs7(3 * 127)
+        numpy.testing.assert_array_equal(bits[:127], bits[127:254])
+        self.assertEqual(int(bits[:127].sum()), 64)
+        self.assertFalse(numpy.array_equal(bits[:126], bits[1:127]))
+
+
+class Eye(unittest.TestCase):
+    # The record ends half a bit after its last bit, so the judged pattern ends
+    # three bits before it, where the phase search needs them.
+    def judged(self, count=260):
+        return count - 129, count - 3
+
+    def test_clean_eye(self):
+        print("eye: a clean eye of 0.4 V opens 100%")
+        time, output = eye_record()
+        result = measure.eye(time, output, START_S)
+        self.assertAlmostEqual(result["eye_pct"], 100, places=6)
+        self.assertAlmostEqual(result["swing_v"], SWING_V, places=9)
+
+    def test_known_opening(self):
+        print("eye: a 0 lowered by 50 mV and a 1 raised by 150 mV leave half the eye")
+        first, last = self.judged()
+        bits = measure.prbs7(last + 1)
+        zero = first + int(numpy.nonzero(bits[first:] == 0)[0][5])
+        one = first + int(numpy.nonzero(bits[first:] == 1)[0][9])
+        time, output = eye_record(errors={zero: -0.05, one: 0.15})
+        result = measure.eye(time, output, START_S)
+        swing = SWING_V - 0.05 / 63 - 0.15 / 64
+        self.assertAlmostEqual(result["swing_v"], swing, places=9)
+        self.assertAlmostEqual(result["eye_pct"], 100 * 0.2 / swing, places=6)
+
+    def test_worst_zero_first(self):
+        first, last = self.judged()
+        zeros = first + numpy.nonzero(measure.prbs7(last + 1)[first:] == 0)[0]
+        time, output = eye_record(errors={int(zeros[2]): -0.12, int(zeros[40]): -0.06})
+        result = measure.eye(time, output, START_S)
+        self.assertAlmostEqual(result["eye_pct"], 100 * 0.28 / (SWING_V - 0.18 / 63), places=6)
+
+    def test_worst_zero_last(self):
+        first, last = self.judged()
+        zeros = first + numpy.nonzero(measure.prbs7(last + 1)[first:] == 0)[0]
+        time, output = eye_record(errors={int(zeros[2]): -0.06, int(zeros[40]): -0.12})
+        result = measure.eye(time, output, START_S)
+        self.assertAlmostEqual(result["eye_pct"], 100 * 0.28 / (SWING_V - 0.18 / 63), places=6)
+
+    def test_worst_one_first_and_last(self):
+        first, last = self.judged()
+        ones = first + numpy.nonzero(measure.prbs7(last + 1)[first:] == 1)[0]
+        for early, late in ((0.1, 0.04), (0.04, 0.1)):
+            time, output = eye_record(errors={int(ones[3]): early, int(ones[50]): late})
+            result = measure.eye(time, output, START_S)
+            self.assertAlmostEqual(result["eye_pct"], 100 * 0.3 / (SWING_V - 0.14 / 64), places=6)
+
+    def test_errors_before_the_judged_pattern_are_left_out(self):
+        first, _ = self.judged()
+        time, output = eye_record(errors={first - 1: 0.3, 20: -0.3})
+        self.assertAlmostEqual(measure.eye(time, output, START_S)["eye_pct"], 100, places=6)
+
+    def test_short_and_long_delay(self):
+        print("eye: the phase search finds the eye at 0.3 ns and at 4.5 ns of delay")
+        for delay in (0.3e-9, 4.5e-9):
+            time, output = eye_record(delay=delay)
+            result = measure.eye(time, output, START_S)
+            self.assertAlmostEqual(result["eye_pct"], 100, places=6)
+            self.assertGreaterEqual(result["offset_s"], delay + measure.EDGE_S - 1e-15)
+            self.assertLessEqual(result["offset_s"], delay + measure.BIT_S)
+
+    def test_twice_the_swing(self):
+        print("eye: twice the swing with the same errors opens wider")
+        first, last = self.judged()
+        one = first + int(numpy.nonzero(measure.prbs7(last + 1)[first:] == 1)[0][0])
+        small = measure.eye(*eye_record(errors={one: 0.2}), START_S)
+        large = measure.eye(*eye_record(swing=2 * SWING_V, errors={one: 0.2}), START_S)
+        self.assertAlmostEqual(small["eye_pct"], 100 * 0.2 / (SWING_V - 0.2 / 64), places=6)
+        self.assertAlmostEqual(large["eye_pct"], 100 * 0.6 / (2 * SWING_V - 0.2 / 64), places=6)
+        self.assertAlmostEqual(large["swing_v"] - small["swing_v"], SWING_V, places=9)
+
+    def test_swapped_polarity(self):
+        print("eye: an output that rises with light gives a negative swing and eye")
+        time, output = eye_record(swing=-SWING_V)
+        result = measure.eye(time, output, START_S)
+        self.assertAlmostEqual(result["swing_v"], -SWING_V, places=9)
+        self.assertAlmostEqual(result["eye_pct"], -100, places=6)
+
+    def test_no_swing(self):
+        time = numpy.arange(0, 600e-9, 10e-12)
+        with self.assertRaises(MeasureError):
+            measure.eye(time, numpy.full(len(time), DARK_V), START_S)
+
+    def test_record_shorter_than_two_patterns(self):
+        time, output = eye_record(count=200)
+        with self.assertRaises(MeasureError):
+            measure.eye(time, output, START_S)
+
+    def test_times_that_do_not_rise(self):
+        time, output = eye_record()
+        time[100] = time[99]
+        with self.assertRaises(MeasureError):
+            measure.eye(time, output, START_S)
+
+
+LIGHT_PEAK = 2e-3
+
+
+# light as the stimulus sends it, from the idle share of the peak
+def light_record(time, start, idle, count, peak=LIGHT_PEAK, bits=None):
+    bits = measure.prbs7(count) if bits is None else bits
+    return bit_waveform(time, start, 0, peak * bits, idle * peak)
+
+
+class Light(unittest.TestCase):
+    def test_start_from_half_light(self):
+        time = numpy.arange(0, 300e-9, 10e-12)
+        light = light_record(time, START_S, 0.5, 150)
+        self.assertAlmostEqual(measure.pattern_start(time, light), START_S, places=15)
+        measure.check_light(time, light, START_S, LIGHT_PEAK)
+
+    def test_start_from_time_zero(self):
+        time = numpy.arange(0, 300e-9, 10e-12)
+        light = light_record(time, 0, 0, 150)
+        self.assertEqual(measure.pattern_start(time, light), 0)
+        measure.check_light(time, light, 0, LIGHT_PEAK)
+
+    def test_start_after_dark(self):
+        time = numpy.arange(0, 1.3e-6, 10e-12)
+        light = light_record(time, 1e-6, 0, 150)
+        self.assertAlmostEqual(measure.pattern_start(time, light), 1e-6, places=15)
+
+    def test_no_light(self):
+        time = numpy.arange(0, 300e-9, 10e-12)
+        with self.assertRaises(MeasureError):
+            measure.pattern_start(time, numpy.zeros(len(time)))
+
+    def test_light_that_never_moves(self):
+        time = numpy.arange(0, 300e-9, 10e-12)
+        with self.assertRaises(MeasureError):
+            measure.pattern_start(time, numpy.full(len(time), 1e-3))
+
+    def test_another_sequence(self):
+        print("light: a pattern one bit late is refused")
+        time = numpy.arange(0, 300e-9, 10e-12)
+        late = numpy.concatenate([[1], measure.prbs7(149)])
+        light = light_record(time, START_S, 0.5, 150, bits=late)
+        with self.assertRaisesRegex(MeasureError, "bit"):
+            measure.check_light(time, light, START_S, LIGHT_PEAK)
+
+    def test_inverted_light(self):
+        time = numpy.arange(0, 300e-9, 10e-12)
+        light = light_record(time, START_S, 0.5, 150, bits=1 - measure.prbs7(150))
+        with self.assertRaises(MeasureError):
+            measure.check_light(time, light, START_S, LIGHT_PEAK)
+
+    def test_less_than_a_pattern(self):
+        time = numpy.arange(0, 200e-9, 10e-12)
+        light = light_record(time, START_S, 0.5, 100)
+        with self.assertRaises(MeasureError):
+            measure.check_light(time, light, START_S, LIGHT_PEAK)
+
+
+class RampEnd(unittest.TestCase):
+    def test_ramp(self):
+        time = numpy.linspace(0, 1e-6, 1001)
+        supply = numpy.interp(time, [0, 200e-9], [0, 1.8])
+        self.assertAlmostEqual(measure.ramp_end(time, supply), 200e-9, places=15)
+
+    def test_flat_supply(self):
+        time = numpy.linspace(0, 1e-6, 11)
+        self.assertEqual(measure.ramp_end(time, numpy.full(11, 1.62)), 0)
+
+    def test_no_supply(self):
+        time = numpy.linspace(0, 1e-6, 11)
+        with self.assertRaises(MeasureError):
+            measure.ramp_end(time, numpy.zeros(11))
+
+
+# a receiver whose swing follows a gain per bit, with light from start
+def settling_record(gain, start=1e-6, delay=0.7e-9):
+    bits = measure.prbs7(len(gain))
+    time = numpy.arange(0, start + (len(gain) + 0.5) * measure.BIT_S, 20e-12)
+    output = bit_waveform(time, start, delay, DARK_V - SWING_V * gain * bits, DARK_V)
+    return time, output, bits
+
+
+# settling time by brute force over every window
+def oracle_settling(gain, start, offset, reference):
+    samples = DARK_V - SWING_V * gain * measure.prbs7(len(gain))
+    swings = window_swings(samples, measure.prbs7(len(gain)))
+    outside = [index for index, swing in enumerate(swings) if abs(swing - swings[-1]) > 0.05 * abs(swings[-1])]
+    settled = outside[-1] + 1 if outside else 0
+    return start + (settled + 126) * measure.BIT_S + offset - reference
+
+
+class Settling(unittest.TestCase):
+    offset = 1e-9
+
+    def test_known_step(self):
+        print("settling: full swing from bit 500 settles one window of 3 ones later")
+        gain = numpy.where(numpy.arange(1650) >= 500, 1.0, 0.0)
+        time, output, bits = settling_record(gain)
+        result = measure.settling_s(time, output, 1e-6, self.offset, 1e-6)
+
+        # The first window that holds at most 3 ones before bit 500 is settled.
+        end = next(end for end in range(500, 700) if bits[end - 126:500].sum() <= 3)
+        self.assertAlmostEqual(result, end * measure.BIT_S + self.offset, places=15)
+        self.assertGreater(result, 1.2e-6)
+        self.assertLess(result, 1.26e-6)
+
+    def test_reference_after_the_start(self):
+        gain = numpy.where(numpy.arange(1650) >= 500, 1.0, 0.0)
+        time, output, _ = settling_record(gain, start=0)
+        from_start = measure.settling_s(time, output, 0, self.offset, 0)
+        self.assertAlmostEqual(measure.settling_s(time, output, 0, self.offset, 200e-9), from_start - 200e-9, places=15)
+
+    def test_overshoot_of_twice_the_swing(self):
+        print("settling: twice the swing decaying with 0.4 us")
+        bit_time = numpy.arange(1650) * measure.BIT_S
+        gain = 1 + numpy.exp(-bit_time / 0.4e-6)
+        time, output, _ = settling_record(gain)
+        result = measure.settling_s(time, output, 1e-6, self.offset, 1e-6)
+        self.assertAlmostEqual(result, oracle_settling(gain, 1e-6, self.offset, 1e-6), places=15)
+
+        # The excess over a window of length T that ends at t averages
+        # (tau / T) (exp(T / tau) - 1) exp(-t / tau), which is 5% at 1.33 us.
+        self.assertAlmostEqual(result, 1.33e-6, delta=0.01e-6)
+
+    def test_later_of_two_disturbances(self):
+        print("settling: the later of two dips counts, deep or shallow")
+        for early, late in ((0.5, 0.7), (0.7, 0.5)):
+            gain = numpy.ones(1650)
+            gain[100:140] = early
+            gain[600:640] = late
+            time, output, _ = settling_record(gain)
+            result = measure.settling_s(time, output, 1e-6, self.offset, 1e-6)
+            self.assertAlmostEqual(result, oracle_settling(gain, 1e-6, self.offset, 1e-6), places=15)
+            self.assertGreater(result, 639 * measure.BIT_S)
+            self.assertLess(result, (640 + 127) * measure.BIT_S)
+
+    def test_settled_from_the_first_window(self):
+        time, output, _ = settling_record(numpy.ones(600))
+        result = measure.settling_s(time, output, 1e-6, self.offset, 1e-6)
+        self.assertAlmostEqual(result, 126 * measure.BIT_S + self.offset, places=15)
+
+    def test_swing_that_moves_in_the_last_pattern(self):
+        gain = numpy.where(numpy.arange(1650) >= 1600, 0.5, 1.0)
+        time, output, _ = settling_record(gain)
+        with self.assertRaises(MeasureError):
+            measure.settling_s(time, output, 1e-6, self.offset, 1e-6)
+
+    def test_falling_output_without_swing(self):
+        time, output, _ = settling_record(numpy.zeros(600))
+        with self.assertRaises(MeasureError):
+            measure.settling_s(time, output, 1e-6, self.offset, 1e-6)
+
+    def test_record_too_short(self):
+        time, output, _ = settling_record(numpy.ones(200))
+        with self.assertRaises(MeasureError):
+            measure.settling_s(time, output, 1e-6, self.offset, 1e-6)
+
+
+# write a run's record as ngspice's wrdata does, three pairs of columns
+def write_light_record(folder, name, time, output, light, supply):
+    rows = numpy.column_stack([time, output, time, light, time, supply])
+    numpy.savetxt(os.path.join(folder, name), rows, fmt="%.12e")
+
+
+# write the five runs of a receiver that settles at bit 300 after its start
+def write_eyewide_runs(folder):
+    time, output = eye_record(count=262)
+    for name, peak, _ in measure.EYE_RUNS:
+        light = light_record(time, START_S, 0.5, 262, peak=peak)
+        write_light_record(folder, f"eye_{name}.dat", time, output, light, numpy.full(len(time), 1.8))
+
+    gain = numpy.where(numpy.arange(1650) >= 300, 1.0, 0.5)
+    time, output, _ = settling_record(gain)
+    light = light_record(time, 1e-6, 0, 1650)
+    write_light_record(folder, "settle.dat", time, output, light, numpy.full(len(time), 1.8))
+
+    time, output, _ = settling_record(gain, start=0)
+    light = light_record(time, 0, 0, 1650)
+    supply = numpy.interp(time, [0, 200e-9], [0, 1.8])
+    write_light_record(folder, "startup.dat", time, output, light, supply)
+
+
+class Eyewide(unittest.TestCase):
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = folder.name
+        write_eyewide_runs(self.folder)
+
+    def test_all_runs(self):
+        print("eyewide: five synthetic runs give every figure")
+        figures = run_main(self.folder, ["eyewide"])
+        self.assertEqual(set(figures), {"eye_pct_200u", "swing_v_200u", "eye_pct_1m", "swing_v_1m", "eye_pct_2m",
+                                        "swing_v_2m", "settle_us", "settle_us_startup", "eye_pct_2m_startup"})
+        self.assertAlmostEqual(float(figures["eye_pct_1m"]), 100, places=2)
+        self.assertAlmostEqual(float(figures["swing_v_2m"]), SWING_V, places=4)
+        self.assertAlmostEqual(float(figures["eye_pct_2m_startup"]), 100, places=2)
+
+        # The swing doubles at bit 300, so a window is settled once at most 6 of
+        # its 64 ones come before that bit, about 0.84 us after the light starts.
+        settle = float(figures["settle_us"])
+        self.assertGreater(settle, 0.8)
+        self.assertLess(settle, 0.86)
+        self.assertAlmostEqual(float(figures["settle_us_startup"]), settle - 0.2, places=3)
+
+    def test_missing_run(self):
+        print("eyewide: a missing run fails, and the others still print")
+        os.remove(os.path.join(self.folder, "eye_1m.dat"))
+        output = io.StringIO()
+        with mock.patch.dict(os.environ, {"SIGNOFF_DIR": self.folder}), contextlib.redirect_stdout(output):
+            with self.assertRaisesRegex(MeasureError, "1 mA"):
+                measure.main(["eyewide"])
+        self.assertIn("eye_pct_200u = ", output.getvalue())
+        self.assertIn("settle_us_startup = ", output.getvalue())
+
+    def test_garbled_run(self):
+        with open(os.path.join(self.folder, "settle.dat"), "a") as handle:
+            handle.write("1e-6 0.7 1e-6 x 1e-6 1.8\n")
+        with self.assertRaisesRegex(MeasureError, "settling"):
+            run_main(self.folder, ["eyewide"])
+
+    def test_truncated_run(self):
+        path = os.path.join(self.folder, "startup.dat")
+        with open(path) as handle:
+            lines = handle.readlines()
+        with open(path, "w") as handle:
+            handle.writelines(lines[:len(lines) // 10])
+        with self.assertRaisesRegex(MeasureError, "start-up"):
+            run_main(self.folder, ["eyewide"])
+
+    def test_wrong_light_level(self):
+        data = numpy.loadtxt(os.path.join(self.folder, "eye_200u.dat"))
+        data[:, 3] *= 5
+        numpy.savetxt(os.path.join(self.folder, "eye_200u.dat"), data)
+        with self.assertRaisesRegex(MeasureError, "200 uA"):
+            run_main(self.folder, ["eyewide"])
+
+    def test_time_columns_that_differ(self):
+        data = numpy.loadtxt(os.path.join(self.folder, "eye_2m.dat"))
+        data[5, 4] += 1e-12
+        numpy.savetxt(os.path.join(self.folder, "eye_2m.dat"), data)
+        with self.assertRaisesRegex(MeasureError, "2 mA"):
+            run_main(self.folder, ["eyewide"])
+
+
 # run the command line in a run folder and return what it printed
 def run_main(folder, arguments):
     output = io.StringIO()
