@@ -20,7 +20,8 @@ vtest test_en 0 0
 xbias iref vbp vbc vbn vbls vdd vdd vdd test_en vdd 0 bias_tree
 
 * core and next stage
-xcore in out vc vbp vbc vbn vbls vdd 0 tia_core
+* The gain loop's input sink is held off, as it is in the dark.
+xcore in out vc vbp vbc vbn vbls 0 vdd 0 tia_core
 cload out 0 0.2p
 
 .control

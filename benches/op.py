@@ -27,6 +27,7 @@ DEVICES = [Device(*row) for row in [
     ("cascode", "tia_core", "nfet", "vc", "vbc", "nc", "stacked"),
     ("input", "tia_core", "nfet", "nc", "in", "vss", "stacked"),
     ("level_shift", "tia_core", "pfet", "out", "vbls", "vdd", "current"),
+    ("input_sink", "tia_core", "nfet", "in", "vgl", "vss", "reported"),
     ("mlsb", "bias_tree", "pfet", "vbls", "vbls", "vdd", "stacked"),
     ("mn1c", "bias_tree", "nfet", "pm", "iref", "n1c", "stacked"),
     ("mn2c", "bias_tree", "nfet", "vbls", "iref", "n2c", "stacked"),

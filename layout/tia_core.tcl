@@ -9,8 +9,9 @@ set size {
     MN   {w 640  l 0.5  nf 128}
     MLS  {w 160  l 0.35 nf 40}
     MCL  {w 32   l 0.15 nf 8}
+    MB   {w 96   l 0.5  nf 32}
     RL   {w 1.41 l 4}
-    RLS  {w 5.73 l 2.3}
+    RLS  {w 5.73 l 1.7}
     RF   {w 1.41 l 8.3}
 }
 set output build/layout/tia_core
@@ -191,7 +192,7 @@ cellname rename (UNNAMED) tia_core
 load tia_core
 drc off
 
-foreach {name kind} {M1 nfet M2 nfet MP pfet MF nfet MN nfet MLS pfet MCL nfet} {
+foreach {name kind} {M1 nfet M2 nfet MP pfet MF nfet MN nfet MLS pfet MCL nfet MB nfet} {
     measure $name $kind
 }
 set gap 0.6
@@ -227,12 +228,17 @@ set x [expr {$x + $g(RF,outx) + $gap + $g(MCL,outx) + $ring}]
 place MCL $x $row viagt 100 {*}$evenabove
 isolate MCL $margin
 
-# place the level shift
-set x [expr {$g(MCL,x) + $g(MCL,outx) + $ring + $gap + [get RLS w] / 2.0 + 0.775}]
-resistor RLS $x [expr {$g(MN,outy) + 0.3 + [get RLS l] / 2.0 + 2.855}]
+# place the input sink beside the clamp
+# Its drain strap lines up with the clamp's, so that a short bridge joins it to in.
+set x [expr {$g(MCL,x) + $g(MCL,outx) + $ring + $gap + $g(MB,outx)}]
+place MB $x $row viagt 100 {*}$evenabove
+
+# place the level shift, with RLS to the right of MLS
 set x [expr {$g(MCL,x) - $g(MCL,outx) - $ring + $g(MLS,outx)}]
 set y [expr {$row + $g(MCL,outy) + $margin + 1.03 + 0.7 + $g(MLS,ringy)}]
 place MLS $x $y viagt 100 {*}$evenabove
+set x [expr {$g(MLS,x) + $g(MLS,outx) + 0.45 + 0.65 + [get RLS w] / 2.0 + 0.775}]
+resistor RLS $x [expr {$g(MLS,y) - 0.4 + [get RLS l] / 2.0}]
 
 # place the cascode and RL above the input device
 set spine [expr {$g(MP,x) + $g(MP,outx) + 0.45}]
@@ -250,7 +256,7 @@ foreach {upper lower} {MP MF MLS MCL} {
 
 # wire the gates
 puts "tia_core: wiring"
-foreach {name side} {MN -1 MF -1 MP 1 M1 1 M2 -1 MLS 1 MCL -1} {
+foreach {name side} {MN -1 MF -1 MP 1 M1 1 M2 -1 MLS 1 MCL -1 MB -1} {
     gates $name $side
 }
 
@@ -268,13 +274,28 @@ foreach offset {-9 -3 3 9} {
     rect m3 [expr {$x - 0.55}] -3.35 [expr {$x + 0.55}] [expr {$row - 0.85}]
 }
 
-# wire fs to the sink, the follower and its p-well, and RLS
+# wire vss to the input sink, through metal 3 over the follower sink
+strap MB 0 1
+ringvias MB 1
+rect m2 [expr {[strip MB 0] - 0.16}] [expr {$row + 0.5}] [expr {[strip MB $g(MB,nf)] + 0.16}] [expr {$row + $g(MB,ringy) + 0.2}]
+foreach offset {-8 0} {
+    set x [expr {$g(MB,x) + $offset}]
+    rect via2 [expr {$x - 0.5}] [expr {$row + 0.75}] [expr {$x + 0.5}] [expr {$row + $g(MB,ringy) - 0.15}]
+    rect via2 [expr {$x - 0.5}] -3.3 [expr {$x + 0.5}] -0.9
+    rect m3 [expr {$x - 0.55}] -3.35 [expr {$x + 0.55}] [expr {$row + $g(MB,ringy) - 0.1}]
+}
+
+# wire fs to the sink, the follower and its p-well, and RLS over metal 3
 strap MN 1 1
 strap MF 0 -1
 ringvias MF -1
 rect m2 [expr {[strip MF 0] - 0.16}] 0.5 [expr {[strip MF $g(MF,nf)] + 0.16}] [expr {$row - 0.5}]
-head RLS -1
-rect m2 [expr {$g(RLS,x) - [get RLS w] / 2.0 + 0.1}] 0.5 [expr {$g(RLS,x) + [get RLS w] / 2.0 - 0.1}] [expr {$g(RLS,y) - [get RLS l] / 2.0 - 0.1}]
+head RLS 1
+set x $g(RLS,x)
+set top [expr {$g(RLS,y) + [get RLS l] / 2.0}]
+rect via2 [expr {$x - 0.4}] [expr {$top + 0.3}] [expr {$x + 0.4}] [expr {$top + 1.65}]
+rect via2 [expr {$x - 0.4}] 0.7 [expr {$x + 0.4}] 2.1
+rect m3 [expr {$x - 0.5}] 0.65 [expr {$x + 0.5}] [expr {$top + 1.7}]
 
 # wire vdd to the follower, the load and RL
 strap MF 1 1
@@ -325,6 +346,10 @@ rect m2 [expr {$g(MCL,spine) - 0.2}] $low [expr {[strip MCL 0]}] [expr {$row - 0
 rect m1 [expr {$g(MCL,spine) - 0.15}] $low [expr {$g(MCL,spine) + 0.15}] [expr {$row - $g(MCL,pad)}]
 rect via1 [expr {$g(MCL,spine) - 0.13}] [expr {$low + 0.05}] [expr {$g(MCL,spine) + 0.13}] [expr {$high - 0.05}]
 
+# wire in to the input sink
+strap MB 1 -1
+rect m2 [expr {[strip MCL $g(MCL,nf)]}] [expr {$row - $g(MB,finger) / 2.0 + 0.2}] [expr {[strip MB 0]}] [expr {$row - 0.5}]
+
 # wire out to the clamp and its p-well, the level shift, Rf and RLS
 strap MCL 0 1
 ringvias MCL 1
@@ -335,8 +360,10 @@ rect m2 $left [expr {$row + 0.5}] $right [expr {$g(MLS,y) - 0.5}]
 set y [expr {$g(RF,y) + [get RF l] / 2.0}]
 head RF 1 [expr {$y + 0.3}] [expr {$y + 1.5}]
 rect m2 [expr {$g(RF,x) - 0.6}] [expr {$y + 0.3}] $left [expr {$y + 1.5}]
-head RLS 1 [expr {$row + 0.5}] [expr {$row + 1.8}]
-rect m2 $right [expr {$row + 0.5}] [expr {$g(RLS,x)}] [expr {$row + 1.8}]
+set y1 [expr {$g(MLS,y) - $g(MLS,finger) / 2.0 + 0.2}]
+set y2 [expr {$g(MLS,y) - 0.5}]
+head RLS -1 $y1 $y2
+rect m2 [expr {[strip MLS $g(MLS,nf)]}] $y1 $g(RLS,x) $y2
 
 # label the ports
 pin in m1 [expr {$g(M1,spine) + 0.2}] $low [expr {$g(M1,spine) + 0.6}] $high
@@ -346,6 +373,7 @@ pin vbp m1 [expr {$g(MP,spine) - 0.15}] $g(MP,y) [expr {$g(MP,spine) + 0.15}] [e
 pin vbc m1 [expr {$g(M2,spine) - 0.15}] $g(M2,y) [expr {$g(M2,spine) + 0.15}] [expr {$g(M2,y) + 0.5}]
 pin vbn m1 [expr {$g(MN,spine) - 0.15}] 0 [expr {$g(MN,spine) + 0.15}] 0.5
 pin vbls m1 [expr {$g(MLS,spine) - 0.15}] $g(MLS,y) [expr {$g(MLS,spine) + 0.15}] [expr {$g(MLS,y) + 0.5}]
+pin vgl m1 [expr {$g(MB,spine) - 0.15}] $g(MB,y) [expr {$g(MB,spine) + 0.15}] [expr {$g(MB,y) + 0.5}]
 pin vdd m2 [expr {$g(MP,x) - 1.0}] [expr {$g(MP,y) - 1.8}] [expr {$g(MP,x) + 1.0}] [expr {$g(MP,y) - 1.0}]
 pin vss m2 [expr {$g(MN,x) - 1.0}] -3.4 [expr {$g(MN,x) + 1.0}] -2.6
 
