@@ -79,8 +79,7 @@ build/logic/obj/selftest_bench: rtl/selftest_seq.sv model/tundra_rx_model.sv ben
 # run every bench at typical and print the rows
 sim: netlists stimuli cosim model logic layout
 	@for bench in $(BENCHES); do \
-	  view=; if [ $$bench = op ]; then view=--schematic; fi; \
-	  echo "== $$bench"; signoff sim signoff/tundra.toml $$bench --corner tt_027C_1v80 $$view || exit 1; \
+	  echo "== $$bench"; signoff sim signoff/tundra.toml $$bench --corner tt_027C_1v80 || exit 1; \
 	done
 	@echo "== results at tt_027C_1v80, schematic"
 	@head -n 2 build/signoff/tundra.sim.ac/spec/table.md
@@ -103,12 +102,13 @@ signoff:
 
 # check the operating-point margins at every corner
 # No locked row reads these margins, so signoff run leaves the bench out. Every
-# saturated device must keep the stack budget of 50 mV above V_dsat. The bench
-# names the core's devices, which only the schematic keeps.
+# stacked device must keep the stack budget of 50 mV above V_dsat. The bench
+# finds one finger of each device of the extracted core by its terminals.
 headroom: netlists layout
 	@for corner in $(CORNERS); do \
 	  echo "== operating point at $$corner"; \
-	  report=$$(signoff sim signoff/tundra.toml op --corner $$corner --samples 0 --schematic | grep '^op ') || exit 1; \
+	  output=$$(signoff sim signoff/tundra.toml op --corner $$corner --samples 0) || { echo "$$output" >&2; exit 1; }; \
+	  report=$$(echo "$$output" | grep '^op ') || { echo "$$output" >&2; echo "no report of the op bench" >&2; exit 1; }; \
 	  echo "$$report"; \
 	  echo "$$report" | awk '{ if (match($$0, /worst_margin_mv=-?[0-9.]+/)) { value = substr($$0, RSTART + 16, RLENGTH - 16) + 0; if (value >= 50) exit 0; print "headroom below 50 mV: " value " mV"; exit 1 } print "no worst_margin_mv in the report"; exit 1 }' || exit 1; \
 	done

@@ -226,10 +226,10 @@ C {devices/lab_pin.sym} -20 1280 0 0 {name=l108 lab=da}
 C {devices/lab_pin.sym} 20 1310 0 0 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 20 1280 0 0 {name=l110 lab=vss}
 T {wide, lets o1 fall to 0.1 V} 60 1315 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1280 0 0 {name=CI W=70 L=70 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1280 0 0 {name=CI W=81 L=81 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 1250 0 0 {name=l111 lab=o1}
 C {devices/lab_pin.sym} 360 1310 0 0 {name=l112 lab=vss}
-T {9.8 pF integrator, tau near 0.2 us at 2 mA} 420 1315 0 0 0.2 0.2 {}
+T {13 pF integrator, tau near 0.2 us at 2 mA} 420 1315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1280 0 0 {name=MKS L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

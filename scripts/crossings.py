@@ -109,10 +109,6 @@ def parse_figures(bench, corner, stdout):
 # run one bench at one crossing and keep a copy of its folder
 def run_bench(bench, corner):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
-
-    # keep the op bench on the schematic, whose device names it reads
-    if bench == "op":
-        command.append("--schematic")
     start = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     stdout, stderr, code = result.stdout, result.stderr, result.returncode
