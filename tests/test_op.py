@@ -39,6 +39,7 @@ class FindFingers(unittest.TestCase):
             "cascode": [("x9", 1), ("x7", -1)],
             "input": [("x1", -1)],
             "level_shift": [("x11", 1), ("x12", 1), ("x10", -1)],
+            "input_sink": [("x15", 1)],
             "mlsb": [("xmlsb", 1)],
             "mn1c": [("xmn1c", 1)],
             "mn2c": [("xmn2c", 1)],
@@ -85,8 +86,8 @@ class FindFingers(unittest.TestCase):
         cells = read_case("new_devices.spice")
         self.assertEqual(found_names(cells, INPUT_SINK), [("x15", 1)])
         self.assertEqual(found_names(cells, LIMITER), [("x16", -1)])
-        with self.assertRaisesRegex(MeasureError, "input_sink"):
-            op.find_fingers(self.cells, INPUT_SINK)
+        with self.assertRaisesRegex(MeasureError, "limiter"):
+            op.find_fingers(self.cells, LIMITER)
 
 
 class ReadNetlist(unittest.TestCase):

@@ -1,6 +1,6 @@
 * cells for the finger finder tests
 * tia_core, extracted with fingers in both orientations
-.subckt tia_core in out vc vbp vbc vbn vbls vdd vss
+.subckt tia_core in out vc vbp vbc vbn vbls vgl vdd vss
 X0 vdd vbp vc vdd sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.35
 X1 vss in nc vss sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
 X2 out in in out sky130_fd_pr__nfet_01v8 ad=0.66 pd=4.33 as=0.66 ps=4.33 w=4 l=0.15
@@ -15,6 +15,7 @@ X10 vdd vbls out vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4
 X11 out vbls vdd vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=1.16 ps=8.58 w=4 l=0.35
 X12 out vbls vdd vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.35
 X13 out in vss sky130_fd_pr__res_high_po_1p41 l=8.3
+X15 in vgl vss vss sky130_fd_pr__nfet_01v8 ad=0.435 pd=3.58 as=0.435 ps=3.58 w=3 l=0.5
 X14 vc vdd vss sky130_fd_pr__res_high_po_1p41 l=4
 Cw0 in vss 1.82097e-14
 Cw1 nc vc 5.61808e-15
