@@ -22,7 +22,7 @@ cload out 0 0.2p
 
 .control
 set num_threads=1
-save v(vdd) v(in) v(out)
+save v(vdd) v(in) v(out) i(vsupply)
 
 * sweep the photocurrent to 2 mA
 * A dc sweep holds the gain loop's capacitor open, so every point is the
@@ -62,5 +62,12 @@ meas dc out_v_200u find v(out) at=200u
 meas dc out_v_500u find v(out) at=500u
 meas dc out_v_1m find v(out) at=1m
 meas dc out_v_2m find v(out) at=2m
+
+* report the receiver's power without the photocurrent's own
+* The photocurrent enters from the supply node, so it is taken out of the
+* supply current before the product.
+let receiver_mw = -1e3 * v(vdd) * (i(vsupply) + "i-sweep")
+meas dc power_dark_mw find receiver_mw at=0
+meas dc power_2m_mw find receiver_mw at=2m
 .endc
 .end

@@ -119,6 +119,10 @@ def fit_noise(frequency, density, low_hz=10e6, high_hz=700e6):
     return {"noise_white": white, "noise_f2": rising, "residual_pct": residual}
 
 
+# output within this of its lowest value has reached the floor
+FLOOR_TOLERANCE_V = 2e-3
+
+
 # output of the soft compression for a drive in volts
 def compress(drive, swing, knee):
     drive = numpy.asarray(drive, dtype=float)
@@ -126,11 +130,12 @@ def compress(drive, swing, knee):
     return swing * x / (1 + numpy.abs(x) ** knee) ** (1 / knee)
 
 
-# fit the dc transfer to the soft compression, up to the output's lowest point
+# fit the dc transfer to the soft compression, up to the output's floor
 # The transfer steepens slightly with current before it compresses, so a
 # second-order term is fitted first, on the points below 60% of the swing.
-# Beyond the lowest point the overload clamp conducts and the output rises
-# again, which the model leaves out.
+# The floor is the first point within 2 mV of the lowest output. Beyond it the
+# gain loop holds the output, drooping slowly, or the overload clamp lifts it
+# again, and the model leaves both out.
 def fit_compression(current, voltage, zt_ohm):
     current = numpy.asarray(current, dtype=float)
     voltage = numpy.asarray(voltage, dtype=float)
@@ -140,7 +145,7 @@ def fit_compression(current, voltage, zt_ohm):
         raise FitError("the dc sweep must rise from zero photocurrent")
     if voltage[1] >= voltage[0]:
         raise FitError("the output does not fall with photocurrent")
-    lowest = int(numpy.argmin(voltage))
+    lowest = int(numpy.argmax(voltage <= numpy.min(voltage) + FLOOR_TOLERANCE_V))
     if lowest < 8:
         raise FitError("the output reaches its lowest point within the first few points")
     if lowest == len(voltage) - 1:

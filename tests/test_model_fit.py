@@ -98,6 +98,15 @@ class CompressionFit(unittest.TestCase):
         self.assertAlmostEqual(result["knee"] / 20, 1, delta=0.15)
         self.assertLess(result["residual_mv"], 1)
 
+    def test_held_output(self):
+        print("fit: a transfer held by the gain loop from 300 uA ends at its floor")
+        voltage = self.transfer(0.05, 0.45, 20)
+        lowest = int(numpy.argmax(self.current >= 300e-6))
+        voltage[lowest:] = voltage[lowest] - 20 * (self.current[lowest:] - self.current[lowest])
+        result = fit_compression(self.current, voltage, 2000)
+        self.assertAlmostEqual(result["v_swing"] / 0.45, 1, delta=0.02)
+        self.assertLess(result["residual_mv"], 1)
+
     def test_rising_output(self):
         print("fit: an output that rises with light is refused")
         with self.assertRaises(FitError):
