@@ -6,10 +6,10 @@ PYTHON ?= python3
 CELLS := tia_core tia_replica bias_tree test_dac comparator gain_loop
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac loop noise dc dac power selftest recovery op model logic dcwide eyewide psrr
+BENCHES := ac loop noise dc dac power selftest recovery op model logic dcwide eyewide psrr gainloop window idle
 CORNERS := tt_027C_1v80 ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
-.PHONY: all netlists stimuli cosim model logic flow fault-model datasheet-plots layout layout-picture check-tools sim test unit signoff headroom pending crossings clean
+.PHONY: wide-figures all netlists stimuli cosim model logic flow fault-model datasheet-plots layout layout-picture check-tools sim test unit signoff headroom pending crossings clean
 
 all: sim
 
@@ -88,7 +88,7 @@ sim: netlists stimuli cosim model logic layout
 	done
 
 # run what CI runs
-test: netlists stimuli cosim model logic layout unit signoff datasheet-plots headroom pending
+test: netlists stimuli cosim model logic layout unit signoff datasheet-plots headroom wide-figures pending
 
 unit:
 	@echo "== measurement tests"
@@ -112,6 +112,21 @@ headroom: netlists layout
 	  echo "$$report"; \
 	  echo "$$report" | awk '{ if (match($$0, /worst_margin_mv=-?[0-9.]+/)) { value = substr($$0, RSTART + 16, RLENGTH - 16) + 0; if (value >= 50) exit 0; print "headroom below 50 mV: " value " mV"; exit 1 } print "no worst_margin_mv in the report"; exit 1 }' || exit 1; \
 	done
+
+# print the wide-range figures that no row reads
+# Supply rejection, the gain loop's own loop and the window's thresholds are
+# datasheet figures, so signoff run leaves their benches out. The three loops
+# run side by side, each in its own run folder.
+wide-figures: netlists stimuli layout
+	@pids=; for bench in psrr gainloop window; do \
+	  ( for corner in $(CORNERS); do \
+	      output=$$(signoff sim signoff/tundra.toml $$bench --corner $$corner --samples 0 2>&1) || { echo "$$output"; echo "$$bench failed at $$corner"; exit 1; }; \
+	      echo "$$output" | grep "^$$bench " || { echo "$$output"; echo "$$bench printed no figures at $$corner"; exit 1; }; \
+	    done ) >build/$$bench.figures 2>&1 & pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for bench in psrr gainloop window; do echo "== $$bench"; cat build/$$bench.figures; done; \
+	exit $$failed
 
 # run the benches at the crossings of the supply, temperature and process ranges
 crossings: netlists cosim layout

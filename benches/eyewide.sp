@@ -38,6 +38,8 @@ foreach peak 200u 1m 2m
 end
 
 * settle from dark after a supply ramp
+* The long runs take 200 ps steps, which moved the eye by 0.2% at
+* tt_027C_1v80 against 100 ps.
 * The light starts 200 ns after the ramp, and 3 us of light leave one
 * pattern after 2.7 us to show that the swing holds.
 alterparam supply_from = 0
@@ -45,13 +47,13 @@ alterparam idle = 0
 alterparam start = 0.4u
 alterparam ipeak = 2m
 reset
-tran 100p 3.4u 0 100p
+tran 100p 3.4u 0 200p
 wrdata settle.dat v(out) i(vlight) v(source)
 
 * start up with the light on from time zero
 alterparam start = 0
 reset
-tran 100p 3.0u 0 100p
+tran 100p 3.0u 0 200p
 wrdata startup.dat v(out) i(vlight) v(source)
 .endc
 .end

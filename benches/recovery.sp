@@ -22,7 +22,7 @@ cload out 0 0.2p
 
 .control
 set num_threads=1
-save v(in) v(out)
+save v(in) v(out) v(xrx.xgain.o1)
 tran 20p 360n 0 50p
 
 * dark level just before the pulse
@@ -63,6 +63,18 @@ if error[last] < 50m
     let k = k - 1
   end
   let t50_ns = (time[k + 1] - pulse_end) * 1e9
+end
+
+* check that the gain loop holds still
+* The pulse carries 10 pC, about 10 uA over a microsecond, far below the
+* loop's threshold, so its integrator must not move.
+let loop_before = -1
+let loop_peak = -1
+meas tran loop_before find v(xrx.xgain.o1) at=299n
+meas tran loop_peak max v(xrx.xgain.o1) from=300n to=360n
+if loop_before gt 0 and loop_peak gt 0
+  let loop_move_mv = 1e3 * (loop_peak - loop_before)
+  echo "loop_move_mv = $&loop_move_mv"
 end
 
 * print only valid figures

@@ -49,11 +49,11 @@ C {devices/lab_pin.sym} -80 -30 0 0 {name=l17 lab=clkbd}
 C {devices/lab_pin.sym} -120 0 0 0 {name=l18 lab=clkd_slow}
 C {devices/lab_pin.sym} -80 30 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} -80 0 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -200 0 0 {name=MD3P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -100 -200 0 0 {name=MD3P L=0.35 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {drives the latch tail} -60 -160 0 0 0.2 0.2 {}
+T {drives the latch tail, L 0.35 um against idle leakage at ff_125C_1v98} -60 -160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -80 -230 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} -120 -200 0 0 {name=l22 lab=clkd_slow}
 C {devices/lab_pin.sym} -80 -170 0 0 {name=l23 lab=clkbd}
@@ -67,11 +67,11 @@ C {devices/lab_pin.sym} 120 -30 0 0 {name=l25 lab=clkd}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l26 lab=clkbd}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=MD4P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=MD4P L=0.35 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {drives the precharge gates} 140 -160 0 0 0.2 0.2 {}
+T {drives the precharge gates, L 0.35 um against idle leakage at ff_125C_1v98} 140 -160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -230 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l30 lab=clkbd}
 C {devices/lab_pin.sym} 120 -170 0 0 {name=l31 lab=clkd}
@@ -184,20 +184,20 @@ C {devices/lab_pin.sym} 1020 170 0 0 {name=l77 lab=outn}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l78 lab=fp}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MS1PA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MS1PA L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {series PMOS of the NOR gate} 1440 -360 0 0 0.2 0.2 {}
+T {series PMOS of the NOR gate, L 0.35 um against idle leakage at ff_125C_1v98} 1440 -360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 -430 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l82 lab=outn}
 C {devices/lab_pin.sym} 1420 -370 0 0 {name=l83 lab=s1}
 C {devices/lab_pin.sym} 1420 -400 0 0 {name=l84 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MS1PB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MS1PB L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {series PMOS of the NOR gate} 1440 -160 0 0 0.2 0.2 {}
+T {series PMOS of the NOR gate, L 0.35 um against idle leakage at ff_125C_1v98} 1440 -160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l85 lab=s1}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l86 lab=qb}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l87 lab=qa}
@@ -220,20 +220,20 @@ C {devices/lab_pin.sym} 1420 170 0 0 {name=l93 lab=qa}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l94 lab=qb}
 C {devices/lab_pin.sym} 1420 230 0 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MS2PA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MS2PA L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {series PMOS of the NOR gate} 1740 -360 0 0 0.2 0.2 {}
+T {series PMOS of the NOR gate, L 0.35 um against idle leakage at ff_125C_1v98} 1740 -360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1720 -430 0 0 {name=l97 lab=vdd}
 C {devices/lab_pin.sym} 1680 -400 0 0 {name=l98 lab=outp}
 C {devices/lab_pin.sym} 1720 -370 0 0 {name=l99 lab=s2}
 C {devices/lab_pin.sym} 1720 -400 0 0 {name=l100 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=MS2PB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=MS2PB L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {series PMOS of the NOR gate} 1740 -160 0 0 0.2 0.2 {}
+T {series PMOS of the NOR gate, L 0.35 um against idle leakage at ff_125C_1v98} 1740 -160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1720 -230 0 0 {name=l101 lab=s2}
 C {devices/lab_pin.sym} 1680 -200 0 0 {name=l102 lab=qa}
 C {devices/lab_pin.sym} 1720 -170 0 0 {name=l103 lab=qb}
@@ -256,11 +256,11 @@ C {devices/lab_pin.sym} 1720 170 0 0 {name=l109 lab=qb}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l110 lab=qa}
 C {devices/lab_pin.sym} 1720 230 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1720 200 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MOP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MOP L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {full-swing output for a logic input} 2040 -160 0 0 0.2 0.2 {}
+T {full-swing output for a logic input, L 0.35 um against idle leakage at ff_125C_1v98} 2040 -160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2020 -230 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l114 lab=qb}
 C {devices/lab_pin.sym} 2020 -170 0 0 {name=l115 lab=q}

@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 820 170 0 0 {name=l55 lab=x0}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l56 lab=y0}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l57 lab=vbp}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l58 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MO0 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MO0 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -144,8 +144,8 @@ C {devices/lab_pin.sym} 820 370 0 0 {name=l59 lab=y0}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l60 lab=dac_out}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l61 lab=codeb[0]}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l62 lab=vdd}
-T {W = 2 um passes 6.25 uA with the cascode still saturated at ss_n40C_1v62. Body on vdd so the idle pull-up never forward biases a drain} 860 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MD0 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {W = 2 um passes 6.25 uA with the cascode still saturated at ss_n40C_1v62. Body on vdd so the idle pull-up never forward biases a drain. L 0.35 um keeps idle leakage under 0.1 uA at ff_125C_1v98. L 0.35 um keeps idle leakage under 0.1 uA at ff_125C_1v98. L 0.35 um keeps idle leakage under 0.1 uA at ff_125C_1v98. L 0.35 um keeps idle leakage under 0.1 uA at ff_125C_1v98} 860 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MD0 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 1620 170 0 0 {name=l71 lab=x1}
 C {devices/lab_pin.sym} 1620 230 0 0 {name=l72 lab=y1}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l73 lab=vbp}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=l74 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MO1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MO1 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -178,8 +178,8 @@ C {devices/lab_pin.sym} 1620 370 0 0 {name=l75 lab=y1}
 C {devices/lab_pin.sym} 1620 430 0 0 {name=l76 lab=dac_out}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l77 lab=codeb[1]}
 C {devices/lab_pin.sym} 1620 400 0 0 {name=l78 lab=vdd}
-T {W = 4 um passes 12.5 uA with the cascode still saturated at ss_n40C_1v62. Body on vdd so the idle pull-up never forward biases a drain} 1660 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MD1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {W = 4 um passes 12.5 uA with the cascode still saturated at ss_n40C_1v62. Body on vdd so the idle pull-up never forward biases a drain. L 0.35 um keeps idle leakage under 0.1 uA at ff_125C_1v98. L 0.35 um keeps idle leakage under 0.1 uA at ff_125C_1v98. L 0.35 um keeps idle leakage under 0.1 uA at ff_125C_1v98. L 0.35 um keeps idle leakage under 0.1 uA at ff_125C_1v98} 1660 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MD1 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 2420 170 0 0 {name=l87 lab=x2}
 C {devices/lab_pin.sym} 2420 230 0 0 {name=l88 lab=y2}
 C {devices/lab_pin.sym} 2380 200 0 0 {name=l89 lab=vbp}
 C {devices/lab_pin.sym} 2420 200 0 0 {name=l90 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 400 0 0 {name=MO2 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2400 400 0 0 {name=MO2 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -212,8 +212,8 @@ C {devices/lab_pin.sym} 2420 370 0 0 {name=l91 lab=y2}
 C {devices/lab_pin.sym} 2420 430 0 0 {name=l92 lab=dac_out}
 C {devices/lab_pin.sym} 2380 400 0 0 {name=l93 lab=codeb[2]}
 C {devices/lab_pin.sym} 2420 400 0 0 {name=l94 lab=vdd}
-T {W = 8 um passes 25 uA with the cascode still saturated at ss_n40C_1v62. Body on vdd so the idle pull-up never forward biases a drain} 2460 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MD2 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {W = 8 um passes 25 uA with the cascode still saturated at ss_n40C_1v62. Body on vdd so the idle pull-up never forward biases a drain. L 0.35 um keeps idle leakage under 0.1 uA at ff_125C_1v98. L 0.35 um keeps idle leakage under 0.1 uA at ff_125C_1v98. L 0.35 um keeps idle leakage under 0.1 uA at ff_125C_1v98. L 0.35 um keeps idle leakage under 0.1 uA at ff_125C_1v98} 2460 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MD2 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 3220 170 0 0 {name=l103 lab=x3}
 C {devices/lab_pin.sym} 3220 230 0 0 {name=l104 lab=y3}
 C {devices/lab_pin.sym} 3180 200 0 0 {name=l105 lab=vbp}
 C {devices/lab_pin.sym} 3220 200 0 0 {name=l106 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 400 0 0 {name=MO3 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3200 400 0 0 {name=MO3 L=0.35 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -246,8 +246,8 @@ C {devices/lab_pin.sym} 3220 370 0 0 {name=l107 lab=y3}
 C {devices/lab_pin.sym} 3220 430 0 0 {name=l108 lab=dac_out}
 C {devices/lab_pin.sym} 3180 400 0 0 {name=l109 lab=codeb[3]}
 C {devices/lab_pin.sym} 3220 400 0 0 {name=l110 lab=vdd}
-T {W = 16 um passes 50 uA with the cascode still saturated at ss_n40C_1v62. Body on vdd so the idle pull-up never forward biases a drain} 3260 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 600 0 0 {name=MD3 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {W = 16 um passes 50 uA with the cascode still saturated at ss_n40C_1v62. Body on vdd so the idle pull-up never forward biases a drain. L 0.35 um keeps idle leakage under 0.1 uA at ff_125C_1v98. L 0.35 um keeps idle leakage under 0.1 uA at ff_125C_1v98. L 0.35 um keeps idle leakage under 0.1 uA at ff_125C_1v98. L 0.35 um keeps idle leakage under 0.1 uA at ff_125C_1v98} 3260 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 600 0 0 {name=MD3 L=0.35 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -183,3 +183,114 @@ The model bench's first deck saved only v(out) before its runs, and ngspice
 then ran no noise analysis at all ("no data saved for Noise analysis"), while
 the ac and dc runs went on. The noise analysis now runs first, before the save
 list is set.
+
+Level shift that ate the range at ss_125C_1v62
+----------------------------------------------
+
+The first trial of the wide-range mode, with an ideal integrator driving the
+input sink in a scratch deck on the schematic, opened the 200 uA eye by only
+13% at ss_125C_1v62. Its average of 100 uA stays below the loop's threshold,
+so every 1 saturates the stage, and at that corner the stage saturated near
+150 uA. The floor is set by the follower's sink, which needs about 0.1 V, plus
+the drop of the level-shift current and the photocurrent across R_LS.
+
+R_LS was shortened from 2.3 um to 1.7 um (about 150 Ohm). The follower then
+reaches its floor near 165 uA at ss_125C_1v62, and the same deck opened the
+200 uA eye by 87%. The dark cascode node rises by 33 mV at ss_n40C_1v62, which
+leaves the PMOS load 86 mV above V_dsat there (the op bench on the
+schematic), against the budget of 50 mV.
+
+Gain loop that took 4 us to start
+---------------------------------
+
+The first gain loop integrated the error of the Rf voltage with a degenerated
+pair into a grounded capacitor, and drove the input sink through a pfet and a
+mirror. A dc step to 2 mA at tt_027C_1v80 needed 3.6 us to settle, and 2 mA of
+PRBS7 light still had not settled after 3 us. Two things added up. The drive
+conducted only once the integrator had crossed a dead band of 0.5 to 0.7 V,
+its threshold, at the integrator's slew rate. And the error it integrated was
+capped, because the stage clips while the loop is still open, so the Rf
+voltage reads at most 0.6 to 0.9 V however strong the light.
+
+A two-stage Miller integrator gave a sharp threshold but wound up in the dark
+and lost another microsecond, and a comparator that pushed the integrator
+while the error exceeded 0.27 V overshot behind the averaging filter and
+pulled the input down to 0.19 V. Both were dropped. The integrator is now one
+stage into a grounded capacitor, its output is held in the dark just under
+the drive's threshold by a follower from a replica of the drive (MFL from MGR
+and MFR), and the sensed error adds the input's rise above a copy of its dark
+level to the Rf term, so that a clipped stage still reads as more light. The
+2 mA PRBS7 light now settles in 1.7 us at tt_027C_1v80 and 2.4 us at
+ss_125C_1v62 (eyewide bench, extracted core).
+
+Sense amplifier that failed in overload
+---------------------------------------
+
+An NMOS pair fed straight from the input and the threshold node stopped
+working when the input rose to 1.7 V under light with the loop still open at
+ss_n40C_1v62. The pair's sources rose above its mirror diode's drain, so the
+integrator moved at a tenth of its rate. Source followers now move both
+inputs down by a threshold voltage into a PMOS pair, whose input range then
+covers the whole overload.
+
+Soft threshold at 125 C
+-----------------------
+
+With a 2 um wide NMOS mirror, the integrator's lowest output was 0.2 to 0.3 V
+at 125 C, about where the drive starts to conduct at the hot corners. At
+100 uA of dc light the sink then took 4 uA at ss_125C_1v62, so the dc transfer
+moved by 3.5% below the threshold. The mirror is now 10 um wide at L = 2 um,
+and the pair is 2 um long for gain. The transfer from 0 to 100 uA then stays
+within 0.3% of the one without the loop at ss_125C_1v62 and within 0.1% at
+tt_027C_1v80 (dc sweep, scratch decks on the schematic).
+
+Eye at 1 mA closed at ss_125C_1v62
+----------------------------------
+
+At 1 mA peak the average is 500 uA, so the loop removes 360 uA and the Rf
+current swings from -360 uA in a 0 to +640 uA in a 1. Both ends clip. At
+ss_125C_1v62 Rf is 18% high and the regulated output sits only about 60 mV
+above the stage's floor, so every 1 drives the input up by 0.4 V and every 0
+pulls it down by 0.3 V, and long runs leave the input too far away to return
+within a bit. Each attempt below was run on the schematic at ss_125C_1v62 with
+the 1 mA eye deck of the scratch study, and the last one is the eyewide bench
+on the extracted core.
+
+1. An ideal integrator with a fixed 0.29 V threshold (no tracking of Rf)
+   opened the eye by 37%, and 46% with a knee limiter, an nfet from the input
+   to the follower's source held on a fixed 0.6 V gate. The transistor loop,
+   whose threshold follows Rf, sits lower and gave -17%.
+2. The knee limiter with the transistor loop gave -10%. It conducts too softly
+   to take the 1s, and 1 uA at 100 uA of dc light already.
+3. Doubling the weight of the input's rise in the sensed error, which moves
+   the regulated level up, gave -8%, and a slower integrator (14 pF) -7.5%.
+4. The design as built gives -4.8% on the extracted core (eyewide bench).
+
+The eye opens by 63% or more at 1 mA at the four other corners, and by 67%
+or more at 2 mA everywhere, where the stronger light slews the input back
+faster. A real fix needs either a lower regulated level at ss_125C_1v62, which
+the dc row forbids because the threshold must stay above 110 uA, or gain
+reduction that shrinks the swing of a 1, as the plan's section on the gain
+loop describes with its damping cost. The row stands in the pending list.
+
+Recovery after 1 mA
+-------------------
+
+The stretch row on recovery after a 1 mA, 10 ns pulse was 7.9 ns at
+ss_125C_1v62 before this work. The input then sits 0.7 V above its level and
+slews back through Rf and the clamp. Four attempts were run with the recovery
+deck on the schematic at ss_125C_1v62:
+
+1. R_LS shortened to 1.7 um, as built: 7.43 ns became 6.78 ns, with the
+   input's peak down from 1.42 V to 1.32 V.
+2. A knee limiter from the input to the follower's source, 40 um on a fixed
+   gate of 0.60 or 0.65 V: 6.58 and 6.28 ns.
+3. The cascode bias lowered by 0.2 V (RC 28 um instead of 51 um), for more
+   room under the cascode node: 6.58 ns.
+4. The clamp widened from 32 um to 48 um: 6.48 ns.
+
+None reaches 5 ns. Each moves the input's excursion by a few percent, because
+during the pulse the output sits at the stage's floor and the excess
+photocurrent still charges the input node. The gain loop does not move on the
+pulse, whose 10 pC averages to 10 uA over 1 us. The row stays printed with its
+figure from the signoff run.

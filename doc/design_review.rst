@@ -4,8 +4,9 @@ Design review
 The plan was read against the specification by reviewers who had no part in
 it, working concrete cases at the worst corner. Each fault they could show is
 listed here with its fix and the test or run that covers it. Findings 11 to 17
-come from a second reading of the first netlists and waveforms, and case O1
-from a third reading of the plan on overload. A finding whose test belongs to
+come from a second reading of the first netlists and waveforms, case O1
+from a third reading of the plan on overload, and findings 18 to 28 from a
+review of the finished receiver and of the plan for its wide-range mode. A finding whose test belongs to
 later work is marked pending, and its row or part stands in signoff/pending.
 
 Plan review
@@ -188,3 +189,96 @@ Overload review
      - The recovery bench at every corner (t_ns, in_peak_v) and the
        linearity row at every corner. Recovery stays a listed miss where it
        exceeds 5 ns.
+
+Wide-range review
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 18
+     - Above full scale the output folds back, crosses its dark level between
+       1.45 and 1.8 mA, and the input climbs above the supply at 2 mA.
+     - serious
+     - The gain loop removes the average photocurrent at the input above
+       140 uA, so the level-shift resistor carries none of it.
+     - The dcwide bench at every corner with 5 samples (overload_rise,
+       overload_pd_bias) and the eyewide bench at 200 uA, 1 mA and 2 mA
+       (eye_200u, eye_1m, eye_2m).
+   * - 19
+     - Each replica draws about 117 uA in normal mode.
+     - moderate
+     - REPLICA_FIX
+     - The idle bench at every corner (idle_test_path).
+   * - 20
+     - The operating-point bench could not run on the drawn core, so the
+       margins came from the schematic alone.
+     - moderate
+     - The op bench finds one finger of each core device in the extracted
+       netlist by its terminal nets and reads its operating point.
+     - make headroom at every corner on the extracted core, which fails when a
+       device, a value or the operating point is missing.
+   * - 21
+     - The datasheet claimed that the clamp holds the input near its level,
+       and left out the fold-back.
+     - moderate
+     - The datasheet's overload section is rewritten from the dcwide and
+       eyewide benches, with the dc transfer to 2 mA and the 2 mA eye.
+     - The dcwide and eyewide benches named in the datasheet.
+   * - 22
+     - Supply ripple reaches the output through the photodiode's cathode.
+     - moderate
+     - Both cases are stated in the datasheet with the advice to bias the
+       cathode from a filtered supply.
+     - The psrr bench at every corner.
+   * - 23
+     - At ff_n40C_1v98 both window thresholds sit about 0.7 unit low.
+     - moderate
+     - THRESHOLD_FIX
+     - The window bench at every corner with 5 samples (threshold_err_units).
+   * - 24
+     - Recovery after 1 mA is set by the input's excursion and takes 7.9 ns
+       at ss_125C_1v62.
+     - serious (stretch row)
+     - Four attempts, recorded in the design notes, each moved the figure by
+       a few percent. The row stays printed and gates nothing.
+     - The recovery row at every corner, with in_peak_v and loop_move_mv.
+   * - 25
+     - A loop that senses the output's average reads fold-back as less light,
+       so it never engages or locks off under light at start-up.
+     - serious
+     - The loop senses the voltage across Rf against a threshold from 14
+       copies of Rf, plus the input's rise above a copy of its dark level,
+       both of which rise with light while the stage clips.
+     - The startup_light and gain_settle rows at every corner.
+   * - 26
+     - A bigger follower sink cannot carry the photocurrent past R_LS.
+     - serious
+     - The average leaves through an input sink before Rf. Only the swing
+       crosses R_LS, which is also shortened to 150 Ohm.
+     - The dcwide bench.
+   * - 27
+     - A fixed time constant spreads 5 to 8 times between onset and 2 mA.
+     - serious
+     - The sink follows the integrator in square law, so the loop gain still
+       grows with light, and the capacitor is sized for 0.2 us at 2 mA. The
+       time constant is 0.2 to 0.35 us at 500 uA and 2 mA and 1.2 to 1.8 us
+       at 150 uA, just above the threshold, where it is not met. A floor on
+       the integrator removes the drive's dead band, so the loop still
+       settles within 2.4 us.
+     - The gainloop bench at every corner (tau_us and pm_deg at 150 uA,
+       500 uA and 2 mA) and the gain_settle row.
+   * - 28
+     - Cutting A0 costs a 3 to 6 mA shunt, a dark replica about 0.75 mW, and
+       the photocurrent's own power was left out.
+     - serious
+     - No gain reduction is used. The gain loop draws about 35 uA in the dark,
+       and the dcwide bench reports the power in the dark and at 2 mA without
+       the photocurrent.
+     - The power row and the dcwide bench (power_dark_mw, power_2m_mw).

@@ -22,6 +22,7 @@ INDUCTORS_NH = [22, 27, 33, 39, 47]
 CHOSEN_NH = 27
 AC_RANGE_HZ = (10e6, 3e9)
 SETTLING_BITS = 127
+WIDE_EYE_BITS = 127
 EYE_INPUT = "10 µA peak to peak"
 CORE_NOTE = "Extracted core, other cells from schematics."
 PLOTS = os.path.join(ROOT, "doc", "plots")
@@ -216,6 +217,49 @@ def plot_eye(spec):
     return figure
 
 
+# draw the dc transfer and the input up to 2 mA at every corner
+def plot_overload_transfer(spec):
+    figure, (output_axes, input_axes) = new_figure(CORE_NOTE + " Gain loop at its steady state.", panels=2)
+    for corner in CORNERS:
+        folder, label = find_run(spec, "dcwide", corner)
+        table = load(os.path.join(folder, "dcwide_transfer.dat"), 4)
+        output_axes.plot(table[:, 0] * 1e3, table[:, 1], label=label)
+        input_axes.plot(table[:, 0] * 1e3, table[:, 3], label=label)
+    for axes, name in ((output_axes, "output"), (input_axes, "input")):
+        axes.set_xlim(0, 2)
+        axes.set_xlabel("photocurrent (mA)")
+        axes.set_ylabel(f"{name} (V)")
+        axes.set_title(f"DC {name} to 2 mA, extracted core", fontsize=9)
+        axes.grid(True, alpha=0.3)
+    output_axes.legend(fontsize=6)
+    return figure
+
+
+# draw the transistor eye at 2 mA peak
+# The record is resampled every 20 ps over its last pattern, and each trace
+# starts half a unit interval before the phase of widest spread.
+def plot_wide_eye(spec):
+    folder, label = find_run(spec, "eyewide", TYPICAL)
+    table = load(os.path.join(folder, "eye_2m.dat"), 6)
+    unit_s, step_s = 2e-9, 20e-12
+    per_bit = round(unit_s / step_s)
+    end = table[-1, 0]
+    time = numpy.arange(end - WIDE_EYE_BITS * unit_s, end, step_s)[:WIDE_EYE_BITS * per_bit]
+    if time[0] < table[0, 0]:
+        raise FitError(f"the 2 mA eye record in {folder} is shorter than {WIDE_EYE_BITS} bits")
+    voltage = numpy.interp(time, table[:, 0], table[:, 1])
+    spread = voltage.reshape(-1, per_bit).std(axis=0)
+    start = (int(numpy.argmax(spread)) - per_bit // 2) % per_bit
+    traces = numpy.array([voltage[first:first + 2 * per_bit + 1] for first in range(start, len(voltage) - 2 * per_bit, per_bit)])
+    figure, axes = new_figure(f"{CORE_NOTE} Noise-free transistors, loop settled, {len(traces)} traces.")
+    axes.plot(numpy.arange(2 * per_bit + 1) * step_s * 1e12, traces.T, color="tab:blue", linewidth=0.5, alpha=0.2)
+    axes.set_xlabel("time (ps)")
+    axes.set_ylabel("output (V)")
+    axes.set_title(f"Eye at 500 Mb/s, PRBS7, 2 mA peak ({label})", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    return figure
+
+
 # draw the transimpedance for every chip inductor
 def plot_inductor_sweep(spec):
     folder, label = find_run(spec, "ac", TYPICAL)
@@ -243,6 +287,8 @@ def main():
         "input_noise.png": plot_input_noise(spec),
         "eye.png": plot_eye(spec),
         "inductor_sweep.png": plot_inductor_sweep(spec),
+        "overload_transfer.png": plot_overload_transfer(spec),
+        "eye_2m.png": plot_wide_eye(spec),
     }
     os.makedirs(PLOTS, exist_ok=True)
     for name, figure in figures.items():
