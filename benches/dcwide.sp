@@ -27,13 +27,13 @@ save v(vdd) v(in) v(out) i(vsupply)
 * sweep the photocurrent to 2 mA
 * A dc sweep holds the gain loop's capacitor open, so every point is the
 * loop's steady state.
-dc ipd 0 2m 10u
+dc ipd 0 2m 50u
 wrdata dcwide_transfer.dat v(out) v(in)
 
 * check that the sweep reached 2 mA
 let points = length(v(out))
 let last_ua = 1e6 * "i-sweep"[points - 1]
-if points ne 201 or abs(last_ua - 2000) gt 0.01
+if points ne 41 or abs(last_ua - 2000) gt 0.01
   echo "Error: the sweep stopped at $&last_ua uA after $&points points"
   quit 1
 end

@@ -131,7 +131,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 360 800 0 0 {name=CB W=22 L=22 MF=1 model=cap_
 C {devices/lab_pin.sym} 360 770 0 0 {name=l66 lab=ib}
 C {devices/lab_pin.sym} 360 830 0 0 {name=l67 lab=vss}
 T {1 pF, 55 ns} 420 835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=MFA L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=MFA L=0.5 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -139,8 +139,8 @@ C {devices/lab_pin.sym} 740 770 0 0 {name=l68 lab=vdd}
 C {devices/lab_pin.sym} 700 800 0 0 {name=l69 lab=ib}
 C {devices/lab_pin.sym} 740 830 0 0 {name=l70 lab=fa}
 C {devices/lab_pin.sym} 740 800 0 0 {name=l71 lab=vss}
-T {follower, puts the pair's gates near 0.2 V} 780 835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 800 0 0 {name=MFB L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {wide follower, puts the pair's gates near 0.25 V with room under its sink} 780 835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 800 0 0 {name=MFB L=0.5 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -148,8 +148,8 @@ C {devices/lab_pin.sym} 1100 770 0 0 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 1060 800 0 0 {name=l73 lab=ia}
 C {devices/lab_pin.sym} 1100 830 0 0 {name=l74 lab=fb}
 C {devices/lab_pin.sym} 1100 800 0 0 {name=l75 lab=vss}
-T {follower, puts the pair's gates near 0.2 V} 1140 835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MSA L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {wide follower, puts the pair's gates near 0.25 V with room under its sink} 1140 835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MSA L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -157,8 +157,8 @@ C {devices/lab_pin.sym} 20 930 0 0 {name=l76 lab=fa}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l77 lab=vbn}
 C {devices/lab_pin.sym} 20 990 0 0 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 20 960 0 0 {name=l79 lab=vss}
-T {2 uA} 60 995 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 960 0 0 {name=MSB L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {2 uA, long for matching, since its offset enters the error directly} 60 995 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 960 0 0 {name=MSB L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 380 930 0 0 {name=l80 lab=fb}
 C {devices/lab_pin.sym} 340 960 0 0 {name=l81 lab=vbn}
 C {devices/lab_pin.sym} 380 990 0 0 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 380 960 0 0 {name=l83 lab=vss}
-T {2 uA} 420 995 0 0 0.2 0.2 {}
+T {2 uA, long for matching, since its offset enters the error directly} 420 995 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 960 0 0 {name=MA L=2 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -190,7 +190,7 @@ C {devices/lab_pin.sym} 0 1090 0 0 {name=l92 lab=sb}
 C {devices/lab_pin.sym} 0 1150 0 0 {name=l93 lab=sa}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l94 lab=vss}
 T {45 kOhm keeps the pair linear over 0.2 V of error} 60 1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1120 0 0 {name=MTA L=0.35 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 360 1120 0 0 {name=MTA L=1.4 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -198,8 +198,8 @@ C {devices/lab_pin.sym} 380 1090 0 0 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 340 1120 0 0 {name=l96 lab=vbp}
 C {devices/lab_pin.sym} 380 1150 0 0 {name=l97 lab=sa}
 C {devices/lab_pin.sym} 380 1120 0 0 {name=l98 lab=vdd}
-T {5 uA} 420 1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1120 0 0 {name=MTB L=0.35 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {5 uA, large because its mismatch times RSD is an input offset} 420 1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1120 0 0 {name=MTB L=1.4 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} 740 1090 0 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 700 1120 0 0 {name=l100 lab=vbp}
 C {devices/lab_pin.sym} 740 1150 0 0 {name=l101 lab=sb}
 C {devices/lab_pin.sym} 740 1120 0 0 {name=l102 lab=vdd}
-T {5 uA} 780 1155 0 0 0.2 0.2 {}
+T {5 uA, large because its mismatch times RSD is an input offset} 780 1155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 1120 0 0 {name=MLA L=2 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

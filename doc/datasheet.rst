@@ -9,7 +9,8 @@ bandwidth at every corner. The amplifier is a shunt-feedback cascode stage
 with a res_high_po feedback resistor and a source follower inside the loop.
 Series inductive peaking at the input widens the bandwidth. A 4-bit test DAC,
 two 1/8-scale replicas of the amplifier, a window comparator pair and a
-SystemVerilog sequencer let a tester check the part without light.
+SystemVerilog sequencer let a tester check the part without light. A gain
+loop keeps the receiver monotonic and decodable up to 2 mA of photocurrent.
 
 ::
 
@@ -17,7 +18,8 @@ SystemVerilog sequencer let a tester check the part without light.
                │ idac        │ ihi, ilo               ▼                      ▼
                │             └───────────────► tia_replica x2 (1/8) ─► vc_hi, vc_lo
     PD 1.5p ─ 50R ─ L_chip ─ L_bond ─ pad ─ in ─► tia_core ─► out ─► 0.2 pF
-                                             ▲        └─ vc ─► comparator x2 ─► above_hi, above_lo
+                                             ▲ ▲      └─ vc ─► comparator x2 ─► above_hi, above_lo
+                              gain_loop ─ vgl┘ └── senses in and out
     code[3:0], test_en ─► test_dac ──────────┘
     clk 50 MHz, rst_n, strobe ─► selftest_seq ─► code, test_en, cmp_strobe, pass, done
 
@@ -27,13 +29,14 @@ Normal operation
 The photodiode's cathode goes to VDD and its anode, through the package, to
 ``in``. Photocurrent flows into ``in`` and through Rf, so the output falls from
 its dark level (0.73 V at tt_027C_1v80) by the transimpedance times the
-photocurrent. The output stays within 0.2% of a straight line up to 100 uA
-and reaches its floor, about 0.44 V below the dark level, near 220 uA. Above
-that, an overload clamp across Rf conducts and holds the input near its normal
-level, so the receiver recovers from a 1 mA pulse within a few nanoseconds.
+photocurrent. The output stays within 0.2% of a straight line up to 100 uA.
+Above about 140 uA of average photocurrent the gain loop takes the excess out
+of ``in`` through a sink, so the output's average stays near its level at
+140 uA and the photodiode keeps its reverse bias up to 2 mA. See Wide-range
+operation below.
 
 Keep ``test_en`` and ``code`` low in normal operation. The DAC, the replicas,
-the injection currents and the comparators then draw no current.
+the injection currents and the comparators then draw @@IDLE@@ at most.
 
 Ports
 -----
@@ -138,7 +141,7 @@ Input network
 The figures below assume a chip inductor of 27 nH with a Q of 30 at
 300 MHz, a bond wire of 1.5 nH and about 150 fF of pad capacitance at ``in``.
 The input therefore sees 28.5 nH in series with the photodiode. Use a chip
-inductor between 22 and 33 nH. Larger values peak by more and take the loop's
+inductor between 22 and 33 nH. Larger values peak by more, and 47 nH takes the loop's
 phase margin below 50 degrees at ff_n40C_1v98, because the inductor resonates
 with the pad and gate capacitance near 1.5 GHz, where the loop gain rises back
 through unity.
@@ -153,38 +156,93 @@ through unity.
      - ss_125C_1v62 bandwidth
      - phase margin, tt / ff_n40C_1v98
    * - 22 nH
-     - 511 MHz
-     - 0.28 dB
-     - 0.25 dB
-     - 397 MHz
-     - 71.2 / 75.8 deg
+     - 498 MHz
+     - 0.18 dB
+     - 0.19 dB
+     - 380 MHz
+     - 72.3 / 76.5 deg
    * - 27 nH
-     - 513 MHz
-     - 0.39 dB
-     - 0.42 dB
-     - 399 MHz
-     - 71.7 / 61.6 deg
+     - 502 MHz
+     - 0.28 dB
+     - 0.35 dB
+     - 382 MHz
+     - 72.8 / 67.5 deg
    * - 33 nH
-     - 514 MHz
-     - 0.54 dB
-     - 0.64 dB
-     - 401 MHz
-     - 72.3 / 52.5 deg
+     - 505 MHz
+     - 0.41 dB
+     - 0.56 dB
+     - 386 MHz
+     - 73.3 / 56.8 deg
    * - 39 nH
-     - 515 MHz
-     - 0.69 dB
-     - 0.86 dB
-     - 403 MHz
-     - 59.2 / 47.8 deg
+     - 507 MHz
+     - 0.56 dB
+     - 0.79 dB
+     - 388 MHz
+     - 65.4 / 51.8 deg
    * - 47 nH
-     - 513 MHz
-     - 0.90 dB
-     - 1.17 dB
-     - 404 MHz
-     - 49.0 / 44.5 deg
+     - 508 MHz
+     - 0.76 dB
+     - 1.10 dB
+     - 392 MHz
+     - 55.0 / 48.5 deg
 
 .. image:: plots/inductor_sweep.png
    :alt: transimpedance against frequency at tt for 22 to 47 nH
+
+Wide-range operation
+--------------------
+
+The gain loop compares the voltage across Rf with the drop of 10 uA across
+14 copies of Rf, which sets its threshold at 140 uA whatever the corner, and
+adds the input's rise above a copy of its dark level. It integrates the error
+on a 13 pF capacitor and drives the sink at ``in`` through a mirror, so the
+average photocurrent leaves before Rf and never crosses the level-shift
+resistor. Below the threshold the sink is off, and the dc transfer from 0 to
+100 uA moves by less than 0.3% against a receiver without the loop. A 1 mA,
+10 ns pulse carries too little charge to move the loop.
+
+A DC photocurrent above the threshold gives a flat output. Under NRZ light
+above the threshold the loop holds the average, and both levels clip, so the
+output swings between the stage's floor and its top. The eye is judged
+against that swing.
+
+.. list-table:: Wide-range figures, extracted core, @@RUN@@
+   :header-rows: 1
+   :widths: 40 18 22 20
+
+   * - Figure
+     - Limit
+     - Value
+     - Corner
+@@WIDETABLE@@
+
+.. image:: plots/overload_transfer.png
+   :alt: output and input against dc photocurrent to 2 mA at the five corners
+
+.. image:: plots/eye_2m.png
+   :alt: transistor eye at 500 Mb/s and 2 mA peak at tt
+
+The loop settles with a time constant that grows as the light falls, because
+the sink follows its drive in square law. The gainloop bench opens the loop at
+the sink's gate under dc light:
+
+@@TAUTABLE@@
+
+Note that the photodiode's junction sees about 0.1 V less reverse bias than
+the figure above at 2 mA, because of its 50 Ohm and the inductor's
+resistance. At 1 mA peak and ss_125C_1v62 the eye closes (see Known limits).
+
+Supply rejection
+----------------
+
+Supply ripple reaches the output mostly through the photodiode. With its
+cathode on the receiver's supply, the ripple drives the photodiode's 1.5 pF
+straight into ``in``, and above about 50 MHz it is amplified. Bias the
+cathode from a filtered supply, for example through an RC of at least 10 MHz
+corner, to gain 17 dB at 100 MHz. The psrr bench gives the supply-to-output
+gain without mismatch:
+
+@@PSRRTABLE@@
 
 Results
 -------

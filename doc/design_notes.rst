@@ -294,3 +294,40 @@ during the pulse the output sits at the stage's floor and the excess
 photocurrent still charges the input node. The gain loop does not move on the
 pulse, whose 10 pC averages to 10 uA over 1 us. The row stays printed with its
 figure from the signoff run.
+
+Gain loop that acted below full scale with mismatch
+---------------------------------------------------
+
+The first clean-clone signoff run with the gain loop missed the linearity row
+at ff_125C_1v98: 17.3% of full scale in sample 3, with 11 of 25 runs over the
+2% limit, while every nominal run met it. In the failing samples the loop's
+sink already took tens of microamperes at 100 uA. The sense amplifier's
+offset was the cause. Its input followers ran from sinks of 0.42 um by
+0.5 um near the triode edge, with outputs near 0.13 V, so a few millivolts of
+mismatch in the sinks moved the followers by tens of millivolts. The tails of
+the degenerated pair were 0.7 um2, and their mismatch current across the
+45 kOhm degeneration is an input offset of its own. The margin at 100 uA is
+only about 25 mV of error, because the copy of the input's dark level sits a
+little below the input.
+
+The followers are now 20 um wide, so their outputs sit near 0.25 V, their
+sinks are 2 um by 2 um and the tails 8 um by 1.4 um. The dc bench with
+5 samples then gives at most 1.05% at ff_125C_1v98, 0.08% at tt_027C_1v80,
+0.12% at ss_125C_1v62 and 0.21% at ss_n40C_1v62 (signoff sim on the
+extracted core). A copy of the dark level at twice the density, which moves
+the threshold up by about 25 mV, left the linearity below 0.13% everywhere
+and was dropped with the next finding.
+
+The repair costs the start. With the longer tails the eyewide bench at
+ss_125C_1v62 no longer settles within its 3.4 us record, and the swing still
+grows at 3.15 us, where it had settled in 2.4 us before. With the old tails
+and the new followers the linearity failed again (10.4% at ff_125C_1v98), so
+the tails stay, and the rows gain_settle and startup_light stand in the
+pending list until the amplifier gets a faster start at the same offset, for
+example more tail current with a lower degeneration.
+
+The same run missed its own row bandwidth_rclow in 2 of 5 samples (336 MHz
+at worst) at slow transistors with low resistors and capacitors. The input
+sink adds about 25 fF of drain and gate capacitance to the input, and the
+shorter level shift lowers the loop gain at ss_n40C_1v62 (A0 from 12.6 to
+11.9 on the schematic). The row stands in the pending list.

@@ -153,17 +153,18 @@ with the inductor changed in a scratch copy of the bench models.
 
 | L_chip | tt bandwidth | tt peaking | ff_n40C_1v98 bandwidth | ff_n40C_1v98 peaking | ss_125C_1v62 bandwidth | phase margin, tt / ff_n40C_1v98 |
 |---|---|---|---|---|---|---|
-| 22 nH | 511 MHz | 0.28 dB | 621 MHz | 0.25 dB | 397 MHz | 71.2 / 75.8 deg |
-| 27 nH | 513 MHz | 0.39 dB | 624 MHz | 0.42 dB | 399 MHz | 71.7 / 61.6 deg |
-| 33 nH | 514 MHz | 0.54 dB | 623 MHz | 0.64 dB | 401 MHz | 72.3 / 52.5 deg |
-| 39 nH | 515 MHz | 0.69 dB | 620 MHz | 0.86 dB | 403 MHz | 59.2 / 47.8 deg |
-| 47 nH | 513 MHz | 0.90 dB | 612 MHz | 1.17 dB | 404 MHz | 49.0 / 44.5 deg |
+| 22 nH | 498 MHz | 0.18 dB | 617 MHz | 0.19 dB | 380 MHz | 72.3 / 76.5 deg |
+| 27 nH | 502 MHz | 0.28 dB | 621 MHz | 0.35 dB | 382 MHz | 72.8 / 67.5 deg |
+| 33 nH | 505 MHz | 0.41 dB | 623 MHz | 0.56 dB | 386 MHz | 73.3 / 56.8 deg |
+| 39 nH | 507 MHz | 0.56 dB | 622 MHz | 0.79 dB | 388 MHz | 65.4 / 51.8 deg |
+| 47 nH | 508 MHz | 0.76 dB | 616 MHz | 1.10 dB | 392 MHz | 55.0 / 48.5 deg |
 
 Above 22 nH the inductor resonates with the pad and gate capacitance near
 1.5 GHz, where the loop gain rises back through unity. That second crossing
-sets the phase margin at ff_n40C_1v98, so 39 nH and more miss the 50 degree
-limit there. 27 nH keeps 11 degrees of margin, and 33 nH would add only
-2 MHz at ss_125C_1v62, the corner that binds the bandwidth row.
+sets the phase margin at ff_n40C_1v98, so 47 nH misses the 50 degree limit
+there and 39 nH keeps under 2 degrees. 27 nH keeps 17 degrees of margin, and
+33 nH would add only 4 MHz at ss_125C_1v62, the corner that binds the
+bandwidth row.
 
 ## Drawn core
 
