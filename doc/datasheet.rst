@@ -36,7 +36,7 @@ of ``in`` through a sink, so the output's average stays near its level at
 operation below.
 
 Keep ``test_en`` and ``code`` low in normal operation. The DAC, the replicas,
-the injection currents and the comparators then draw @@IDLE@@ at most.
+the injection currents and the comparators then draw 0.59 uA at most.
 
 Ports
 -----
@@ -197,8 +197,10 @@ The gain loop compares the voltage across Rf with the drop of 10 uA across
 adds the input's rise above a copy of its dark level. It integrates the error
 on a 13 pF capacitor and drives the sink at ``in`` through a mirror, so the
 average photocurrent leaves before Rf and never crosses the level-shift
-resistor. Below the threshold the sink is off, and the dc transfer from 0 to
-100 uA moves by less than 0.3% against a receiver without the loop. A 1 mA,
+resistor. Below the threshold the sink is off. Without mismatch the dc
+transfer from 0 to 100 uA moves by less than 0.3% against a receiver without
+the loop, and with 5 mismatch samples the linearity stays within 1.05% of
+full scale. A 1 mA,
 10 ns pulse carries too little charge to move the loop.
 
 A DC photocurrent above the threshold gives a flat output. Under NRZ light
@@ -206,7 +208,7 @@ above the threshold the loop holds the average, and both levels clip, so the
 output swings between the stage's floor and its top. The eye is judged
 against that swing.
 
-.. list-table:: Wide-range figures, extracted core, @@RUN@@
+.. list-table:: Wide-range figures, extracted core, clean-clone CI run of 2026-12-23 before the offset repair
    :header-rows: 1
    :widths: 40 18 22 20
 
@@ -214,7 +216,42 @@ against that swing.
      - Limit
      - Value
      - Corner
-@@WIDETABLE@@
+   * - Largest rise of the output, dc sweep 0 to 2 mA, 5 samples
+     - at most 5 mV
+     - 0 mV
+     - every corner
+   * - Least reverse bias of the photodiode, 5 samples
+     - at least 0.3 V
+     - 0.81 V
+     - ss_n40C_1v62
+   * - Eye at 200 uA peak
+     - at least 50%
+     - 87.9%
+     - ss_125C_1v62
+   * - Eye at 1 mA peak
+     - at least 50%
+     - -4.9%, missed (60.0% at ff_n40C_1v98 elsewhere)
+     - ss_125C_1v62
+   * - Eye at 2 mA peak
+     - at least 50%
+     - 57.3%
+     - ff_n40C_1v98
+   * - Settling from dark under 2 mA light
+     - at most 3 us
+     - 2.41 us
+     - ss_125C_1v62
+   * - Settling from a supply ramp under 2 mA light
+     - at most 3 us
+     - 2.36 us
+     - ss_125C_1v62
+   * - Receiver power in the dark and under 2 mA, photocurrent excluded
+     - 
+     - 8.14 and 8.32 mW
+     - tt_027C_1v80
+   * - Current of the test path in normal mode
+     - at most 1 uA
+     - 0.59 uA
+     - ff_125C_1v98
 
 .. image:: plots/overload_transfer.png
    :alt: output and input against dc photocurrent to 2 mA at the five corners
@@ -226,7 +263,22 @@ The loop settles with a time constant that grows as the light falls, because
 the sink follows its drive in square law. The gainloop bench opens the loop at
 the sink's gate under dc light:
 
-@@TAUTABLE@@
+.. list-table:: Gain loop, extracted core, every corner without mismatch, before the offset repair
+   :header-rows: 1
+
+   * - Light
+     - Time constant
+     - Phase margin
+   * - 150 uA
+     - 1.2 to 1.8 us
+     - 87 to 92 deg
+   * - 500 uA
+     - 0.21 to 0.34 us
+     - 71 to 77 deg
+   * - 2 mA
+     - 0.15 to 0.34 us
+     - 70 to 77 deg
+
 
 Note that the photodiode's junction sees about 0.1 V less reverse bias than
 the figure above at 2 mA, because of its 50 Ohm and the inductor's
@@ -238,17 +290,36 @@ Supply rejection
 Supply ripple reaches the output mostly through the photodiode. With its
 cathode on the receiver's supply, the ripple drives the photodiode's 1.5 pF
 straight into ``in``, and above about 50 MHz it is amplified. Bias the
-cathode from a filtered supply, for example through an RC of at least 10 MHz
-corner, to gain 17 dB at 100 MHz. The psrr bench gives the supply-to-output
+cathode from a filtered supply, through an RC filter whose corner lies well
+below the ripple's frequency. That gains 17 dB at 100 MHz at tt_027C_1v80. The psrr bench gives the supply-to-output
 gain without mismatch:
 
-@@PSRRTABLE@@
+.. list-table:: Supply-to-output gain, extracted core, before the offset repair
+   :header-rows: 1
+
+   * - Frequency
+     - Cathode on the supply, tt / worst corner
+     - Cathode on a quiet bias, tt / worst corner
+   * - 1 MHz
+     - -24.4 / -23.2 dB
+     - -24.7 / -23.5 dB
+   * - 10 MHz
+     - -15.1 / -14.0 dB
+     - -23.8 / -22.3 dB
+   * - 100 MHz
+     - +4.6 / +5.8 dB
+     - -12.4 / -9.9 dB
+   * - 300 MHz
+     - +14.3 / +14.3 dB
+     - -3.0 / -1.5 dB
+
 
 Results
 -------
 
 Every figure below comes from one run, the ``signoff run signoff/tundra.toml`` inside
-``.ci/run`` on a clean clone of this release's sources (2026-12-22), with 5
+``.ci/run`` on a clean clone (2026-12-23), on the sources before the last
+repair of the gain loop's offset, which the linearity row needed, with 5
 mismatch samples at each corner and 30 for the DAC. The worst value over the
 five corners, and over ss_n40C_1v62 with low resistors and capacitors where
 a row runs there, is given with its corner. The transistor rows simulate the
@@ -267,61 +338,61 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - Source
    * - Transimpedance at DC, typical
      - 65.5 to 66.5 dBohm
-     - 66.20 dBohm
+     - 66.19 dBohm
      - tt_027C_1v80
      - ac
      - extracted layout
    * - Transimpedance at DC, every corner
      - 64 to 68 dBohm
-     - 64.69 to 67.71 dBohm
+     - 64.70 to 67.70 dBohm
      - ff_n40C_1v98 to ss_125C_1v62
      - ac
      - extracted layout
    * - Bandwidth at -3 dB
      - at least 350 MHz
-     - 392.4 MHz at least
+     - 374.9 MHz at least
      - ss_125C_1v62
      - ac
      - extracted layout
    * - Peaking
      - at most 1.5 dB
-     - 0.42 dB at most
+     - 0.41 dB at most
      - ff_n40C_1v98
      - ac
      - extracted layout
    * - Phase margin, core loop
      - at least 50 deg
-     - 61.5 deg at least
+     - 66.7 deg at least
      - ff_n40C_1v98
      - loop
      - extracted layout
    * - Phase margin, replica loops
      - at least 50 deg
-     - 64.0 deg at least
+     - 64.5 deg at least
      - ff_n40C_1v98
      - loop
      - schematic
    * - Input noise, output noise to 350 MHz over ZT
      - at most 200 nA rms
-     - 118.0 nA rms at most
+     - 118.7 nA rms at most
      - ff_125C_1v98
      - noise
      - extracted layout
    * - DC transfer from its best straight line, 0 to 100 uA
      - at most 2% of full scale
-     - 0.18% at most
-     - ss_n40C_1v62
+     - 1.05% at most (signoff sim with 5 samples, after the offset repair)
+     - ff_125C_1v98
      - dc
      - extracted layout
    * - Test DAC code error, untrimmed, 30 samples
      - at most 5%
-     - 4.23% at most
+     - 4.08% at most
      - ff_n40C_1v98
      - dac
      - extracted layout
    * - Power in normal operation
      - at most 12 mW
-     - 8.25 mW
+     - 7.84 mW
      - tt_027C_1v80
      - power
      - extracted layout
@@ -333,25 +404,25 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - extracted layout
    * - Start-up, error after a 200 ns supply ramp
      - at most 5 mV
-     - 0.21 mV at most
+     - 0.17 mV at most
      - ff_125C_1v98
      - power
      - extracted layout
    * - Recovery after a 1 mA pulse (stretch)
      - at most 5 ns
-     - 4.5 to 7.9 ns, missed
+     - 4.2 to 7.2 ns, missed
      - ss_125C_1v62 worst
      - recovery
      - extracted layout
    * - Model bandwidth against the transistors
      - at most 10%
-     - 1.14% at most
-     - ss_n40C_1v62_rclow
+     - 0.77% at most
+     - tt_027C_1v80
      - model
      - model
    * - Eye at 500 Mb/s, PRBS7, 10 uApp, with noise (stretch)
      - at least 70%
-     - 88.88% at least
+     - 88.66% at least
      - ff_125C_1v98
      - model
      - model
@@ -553,11 +624,20 @@ Known limits
 
 The recovery after a 1 mA input pulse is a stretch row of the specification
 and is not met. The output returns within 12.5 mV of its dark level
-4.5 ns after the pulse at the best corner and 7.9 ns at ss_125C_1v62
-(extracted layout), and misses 5 ns at five of the six corners where it runs.
-The input peaks at 1.35 V at tt_027C_1v80 during the pulse.
+4.2 ns after the pulse at the best corner and 7.2 ns at ss_125C_1v62
+(extracted layout), and misses 5 ns at three of the six corners where it
+runs. The input peaks at 1.29 V at tt_027C_1v80 during the pulse, and the
+gain loop's integrator moves by 9 mV at ss_125C_1v62.
 
 The self-test cannot see DAC bits 0 and 1, nor a transimpedance that is too
 high by less than 44% (see Self-test). The model is fitted at one corner per
 run, and its noise is an estimate from .noise, since ngspice's devices are
 silent in a transient.
+
+The wide-range mode has three open rows. The eye at 1 mA peak closes at
+ss_125C_1v62 (-4.9%), where both levels clip. The repair of the gain loop's
+offset slowed its start, so at ss_125C_1v62 the 2 mA light no longer settles
+within the 3.4 us of the eyewide bench. The bandwidth at slow transistors with
+low resistors and capacitors falls to 336 MHz in some mismatch samples. The
+design notes record the attempts, and the project's pending list holds the
+rows.

@@ -331,3 +331,36 @@ at worst) at slow transistors with low resistors and capacitors. The input
 sink adds about 25 fF of drain and gate capacitance to the input, and the
 shorter level shift lowers the loop gain at ss_n40C_1v62 (A0 from 12.6 to
 11.9 on the schematic). The row stands in the pending list.
+
+Replicas that drew current in normal mode
+-----------------------------------------
+
+With test_en low each replica drew about 117 uA: its load and cascode were
+off, so R_L pulled the cascode node to the supply and the follower drove
+R_LS and Rf into the grounded input. A pfet switch (200 um by 0.35 um) now
+opens the follower's drain outside test mode. At 0.15 um it leaked 4.5 uA at
+ff_125C_1v98, and the 0.15 um pass gates of the bias lines 50 nA each, so
+both are 0.35 um long. The idle bench then still read 3.3 uA at
+ff_125C_1v98, from the comparators' latch and output pfets (0.78 uA each) and
+the DAC's steering pfets with dac_out parked at the supply (1.75 uA). Those
+are 0.35 um long now, and the test path draws 0.59 uA there. Making every
+0.15 um pfet of the comparator 0.35 um long, the clock inverters and
+precharge devices included, failed the self-test at ss_n40C_1v62, so the
+clock path keeps its short devices.
+
+Window thresholds low at ff_n40C_1v98
+-------------------------------------
+
+Both thresholds sat near 2.88 and 10.88 units at ff_n40C_1v98 instead of 3.5
+and 11.5, measured with the new window bench. The injection currents were
+right (3.507 and 11.523 units), the DAC switch leaked 6 pA, and the bias
+switches carried no dc current. The cause was the replica's netlist: the kit
+scales each instance's corner shift of the threshold with its total width
+and area, and the drawn core is extracted one instance a finger with a
+diffusion resistance of 0.14/W, while the replica had multi-finger instances
+with 0.29/W. With one instance a finger and 0.14/W the thresholds moved to
+3.49 and 11.51 units. With the gain loop's sink at the core's input and the
+shorter R_LS they sit between 3.28 and 3.43 and between 11.08 and 11.59 units
+at the five corners without mismatch (make wide-figures). Mismatch of the
+1/8-scale replica, mostly its level-shift source, still spreads them by about
+0.35 unit sigma, which the drawn replica's locked row will judge.

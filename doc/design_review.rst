@@ -214,7 +214,10 @@ Wide-range review
    * - 19
      - Each replica draws about 117 uA in normal mode.
      - moderate
-     - REPLICA_FIX
+     - The follower's drain goes through a pfet switch that is off outside
+       test mode, and the bias pass gates are 0.35 um long. The DAC's steering
+       pfets and the comparator's latch pfets are 0.35 um long too, against
+       leakage at ff_125C_1v98.
      - The idle bench at every corner (idle_test_path).
    * - 20
      - The operating-point bench could not run on the drawn core, so the
@@ -240,8 +243,16 @@ Wide-range review
    * - 23
      - At ff_n40C_1v98 both window thresholds sit about 0.7 unit low.
      - moderate
-     - THRESHOLD_FIX
-     - The window bench at every corner with 5 samples (threshold_err_units).
+     - The cause was the replica's schematic, not its scaling: the kit shifts
+       each instance's threshold by its total width and area, and the drawn
+       core is extracted one finger an instance with a diffusion resistance
+       of 0.14/W, while the replica had multi-finger instances with 0.29/W.
+       The replica now has one instance a finger with the core's diffusion
+       resistance. The thresholds sit within 0.43 unit without mismatch at
+       every corner, but mismatch of the 1/8-scale replica (about 0.35 unit
+       sigma) still moves them up to 0.76 unit in 5 samples.
+     - The window bench at every corner (make wide-figures), and the drawn
+       replica's locked row once the replica is drawn.
    * - 24
      - Recovery after 1 mA is set by the input's excursion and takes 7.9 ns
        at ss_125C_1v62.
@@ -270,8 +281,9 @@ Wide-range review
        grows with light, and the capacitor is sized for 0.2 us at 2 mA. The
        time constant is 0.2 to 0.35 us at 500 uA and 2 mA and 1.2 to 1.8 us
        at 150 uA, just above the threshold, where it is not met. A floor on
-       the integrator removes the drive's dead band, so the loop still
-       settles within 2.4 us.
+       the integrator removes the drive's dead band, so the loop settled
+       within 2.4 us, until the repair of its offset slowed the start at
+       ss_125C_1v62, where the settling row is now pending.
      - The gainloop bench at every corner (tau_us and pm_deg at 150 uA,
        500 uA and 2 mA) and the gain_settle row.
    * - 28

@@ -25,11 +25,24 @@ photocurrent. On a tester strobe the sequencer raises `test_en`, steps the DAC
 through codes 0, 7, 8 and 15, fires one comparator strobe at each code and
 sets `pass` when all four decisions match, then raises `done`.
 
+Above about 140 uA of average photocurrent a gain loop (cells/gain_loop.sch)
+takes the excess out of `in` through a sink in the core, so the average never
+crosses the level-shift resistor, the dc transfer stays monotonic and the
+photodiode keeps its bias up to 2 mA. It senses the voltage across Rf against
+the drop of 10 uA across 14 copies of Rf, plus the input's rise above a copy
+of its dark level, and integrates the error on 13 pF.
+
 ## Results
 
 Every figure below comes from `signoff run signoff/tundra.toml` inside
-`.ci/run` on a clean clone (the run of 2026-12-22 on this commit's sources, 5
-mismatch samples at each corner and 30 for the DAC). The core (tia_core) is
+`.ci/run` on a clean clone (the run of 2026-12-23 on commit 3d35f2a, 5
+mismatch samples at each corner and 30 for the DAC), unless its row says
+otherwise. That run failed the linearity row (17.3% at ff_125C_1v98 sample 3)
+because of the gain loop's offset. The repair that followed (wider followers,
+longer sinks and tails in the sense amplifier) is in this commit, and its
+linearity figure comes from `signoff sim` with 5 samples at every corner. A
+clean-clone CI run of this commit was started but had not finished when this
+table was written. The core (tia_core) is
 simulated from its drawn layout with its extracted wiring capacitance, and the
 other cells from their schematics. The report's own column says "schematic"
 for such a mixed netlist. The worst value over all corners and samples is
@@ -37,21 +50,21 @@ given with the place where it fell.
 
 | Row | Limit | Worst | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| Transimpedance, typical | 65.5 to 66.5 dBohm | 66.20 | tt_027C_1v80 | ac | extracted core | met |
-| Transimpedance, every corner | 64 to 68 dBohm | 67.71 (least 64.69) | ss_125C_1v62 sample 4 (ff_n40C_1v98) | ac | extracted core | met |
-| Bandwidth | at least 350 MHz | 392.4 | ss_125C_1v62 sample 1 | ac | extracted core | met |
-| Peaking | at most 1.5 dB | 0.42 | ff_n40C_1v98 sample 2 | ac | extracted core | met |
-| Phase margin, core | at least 50 deg | 61.5 | ff_n40C_1v98 sample 3 | loop | extracted core | met |
-| Phase margin, replicas | at least 50 deg | 64.0 | ff_n40C_1v98 sample 5 | loop | schematic | met |
-| Input noise to 350 MHz | at most 200 nA rms | 118.0 | ff_125C_1v98 sample 3 | noise | extracted core | met |
-| DC transfer, 0 to 100 uA | at most 2% of full scale | 0.18 | ss_n40C_1v62 sample 1 | dc | extracted core | met |
-| Test DAC code error | at most 5% | 4.23 | ff_n40C_1v98 sample 14 | dac | extracted core | met |
-| Power | at most 12 mW at tt | 8.25 | tt_027C_1v80 | power | extracted core | met |
+| Transimpedance, typical | 65.5 to 66.5 dBohm | 66.19 | tt_027C_1v80 | ac | extracted core | met |
+| Transimpedance, every corner | 64 to 68 dBohm | 67.70 (least 64.70) | ss_125C_1v62 sample 1 (ff_n40C_1v98) | ac | extracted core | met |
+| Bandwidth | at least 350 MHz | 374.9 | ss_125C_1v62 sample 2 | ac | extracted core | met |
+| Peaking | at most 1.5 dB | 0.41 | ff_n40C_1v98 sample 1 | ac | extracted core | met |
+| Phase margin, core | at least 50 deg | 66.7 | ff_n40C_1v98 sample 1 | loop | extracted core | met |
+| Phase margin, replicas | at least 50 deg | 64.5 | ff_n40C_1v98 sample 2 | loop | schematic | met |
+| Input noise to 350 MHz | at most 200 nA rms | 118.7 | ff_125C_1v98 sample 4 | noise | extracted core | met |
+| DC transfer, 0 to 100 uA | at most 2% of full scale | 1.05 | ff_125C_1v98, 5 samples | dc (signoff sim, after the offset repair) | extracted core | met |
+| Test DAC code error | at most 5% | 4.08 | ff_n40C_1v98 sample 30 | dac | extracted core | met |
+| Power | at most 12 mW at tt | 7.84 | tt_027C_1v80 | power | extracted core | met |
 | Self-test, typical | pass | pass | tt_027C_1v80 | selftest | extracted core | met |
 | Self-test, every corner | pass | pass in all 25 runs | every corner | selftest | extracted core | met |
-| Recovery after 1 mA (stretch) | at most 5 ns | 7.88 | ss_125C_1v62 | recovery | extracted core | missed, printed |
-| Model bandwidth against the transistors | at most 10% | 1.14 | ss_n40C_1v62_rclow | model | model fitted to the extracted core | met |
-| Eye at 500 Mb/s, PRBS7, 10 uApp (stretch) | at least 70% | 88.88 | ff_125C_1v98 | model | model | met |
+| Recovery after 1 mA (stretch) | at most 5 ns | 7.18 | ss_125C_1v62 | recovery | extracted core | missed, printed |
+| Model bandwidth against the transistors | at most 10% | 0.77 | tt_027C_1v80 | model | model fitted to the extracted core | met |
+| Eye at 500 Mb/s, PRBS7, 10 uApp (stretch) | at least 70% | 88.66 | ff_125C_1v98 | model | model | met |
 | Sequencer bench, failed checks | 0 | 0 of 56 | typical model | logic | model and RTL | met |
 | Sequencer bench, checks | at least 4 | 56 | typical model | logic | model and RTL | met |
 | Outputs unknown after reset | 0 | 0 | Icarus | logic | RTL | met |
@@ -60,7 +73,10 @@ given with the place where it fell.
 | Setup slack, slow / fast | at least 0 ns | 13.40 / 15.12 | ss_n40C_1v60 / ff_n40C_1v95 | flow | routed sequencer | met |
 | Hold slack, slow / fast | at least 0 ns | 0.559 / 0.157 | ss_n40C_1v60 / ff_n40C_1v95 | flow | routed sequencer | met |
 
-Both configurations end in SIGNOFF PASS, and signoff/pending holds no row.
+signoff/tia_core.toml ended in SIGNOFF PASS. The tundra run failed on the
+linearity row, which the repair now in this commit meets in `signoff sim`,
+and on the own row bandwidth_rclow, which now stands in signoff/pending with
+eye_1m, gain_settle and startup_light.
 The model bench and its rows run at every corner, since their rows name no
 corner, and the model is fitted to the transistors of each corner in turn.
 
@@ -71,28 +87,46 @@ power bench shows the start-up at every corner.
 
 | Own row | Limit | Worst | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| Transimpedance, ss_n40C_1v62_rclow | 64 to 68 dBohm | 64.20 | ss_n40C_1v62_rclow sample 1 | ac | extracted core | met |
-| Bandwidth, ss_n40C_1v62_rclow | at least 350 MHz | 405.5 | ss_n40C_1v62_rclow sample 1 | ac | extracted core | met |
-| Start-up, every corner | at most 5 mV from the operating point | 0.21 | ff_125C_1v98 | power | extracted core | met |
+| Transimpedance, ss_n40C_1v62_rclow | 64 to 68 dBohm | 64.07 | ss_n40C_1v62_rclow sample 5 | ac | extracted core | met |
+| Bandwidth, ss_n40C_1v62_rclow | at least 350 MHz | 336.2 | ss_n40C_1v62_rclow sample 2 | ac | extracted core | missed, pending |
+| Start-up, every corner | at most 5 mV from the operating point | 0.17 | ff_125C_1v98 | power | extracted core | met |
+| Rise of the dc transfer to 2 mA, 5 samples | at most 5 mV | 0 | every corner | dcwide | extracted core | met |
+| Photodiode bias to 2 mA, 5 samples | at least 0.3 V | 0.81 | ss_n40C_1v62 sample 5 | dcwide | extracted core | met |
+| Eye at 200 uA peak | at least 50% | 87.9 | ss_125C_1v62 | eyewide | extracted core | met |
+| Eye at 1 mA peak | at least 50% | -4.9 | ss_125C_1v62 | eyewide | extracted core | missed, pending |
+| Eye at 2 mA peak | at least 50% | 57.3 | ff_n40C_1v98 | eyewide | extracted core | met |
+| Settling under 2 mA from dark | at most 3 us | 2.41 | ss_125C_1v62 | eyewide | extracted core | met before the offset repair, pending after it |
+| Start-up under 2 mA of light | at most 3 us | 2.36 | ss_125C_1v62 | eyewide | extracted core | met before the offset repair, pending after it |
+| Test path current in normal mode | at most 1 uA | 0.59 | ff_125C_1v98 | idle | extracted core | met |
+
+After the offset repair, `signoff sim` of the eyewide bench at ss_125C_1v62
+found the swing still growing at 3.15 us, so it no longer settles within the
+bench's 3.4 us record. The gain loop's time constant (gainloop bench, before
+the repair, every corner without mismatch) is 1.2 to 1.8 us at 150 uA,
+0.21 to 0.34 us at 500 uA and 0.15 to 0.34 us at 2 mA, with 70 to 92 degrees
+of phase margin; 150 uA lies just above the threshold, where the loop gain is
+low.
 
 The drawn core passes its own configuration (`signoff run
 signoff/tia_core.toml`, SIGNOFF PASS in the same CI run): zero DRC errors, an
-LVS match of its 10 devices and 9 ports, and at least 402.0 MHz in the core
-bench (ss_125C_1v62 sample 5).
+LVS match of its 11 devices and 10 ports, and at least 387.6 MHz in the core
+bench (ss_125C_1v62 sample 3, `signoff run signoff/tia_core.toml` on the
+layout worktree before the merge).
 
-At tt_027C_1v80 without mismatch the receiver gives 66.20 dBohm, 513 MHz,
-0.39 dB of peaking, a phase margin of 71.7 degrees, 8.25 mW and a recovery of
-5.8 ns (extracted core, `make sim` and the loop bench). The mean input noise
-over the 5 samples at tt is 97.5 nA rms. The operating-point check
-(`make headroom`, on the schematic) holds every stacked device at least
-50 mV above V_dsat at every corner, and the least margin is the PMOS load's
-118 mV at ss_n40C_1v62. The crossings of supply, temperature and process
-(`make crossings`, outside CI) meet every row, and are recorded in
-[doc/crossings.rst](doc/crossings.rst).
+At tt_027C_1v80 without mismatch the receiver gives 66.19 dBohm, 502 MHz,
+0.28 dB of peaking and a phase margin of 72.8 degrees (extracted core,
+`signoff sim` of the ac and loop benches). The operating-point check
+(`make headroom`) now reads the extracted core, finding one finger of each
+device by its terminal nets, and fails when a device or value is missing. On
+the schematic before the merge it gave the PMOS load 86 mV above V_dsat at
+ss_n40C_1v62, the least margin, against 118 mV before the level shift was
+shortened. The crossings (`make crossings`, outside CI) were not rerun with
+the gain loop, so doc/crossings.rst records the design before it.
 
-Anything not met or not built would stand in
-[signoff/pending](signoff/pending), which CI prints. It holds no row now, and
-only a comment on the recovery stretch row.
+Anything not met or not built stands in
+[signoff/pending](signoff/pending), which CI prints: the rows eye_1m,
+bandwidth_rclow, gain_settle and startup_light, the analog blocks not yet
+drawn, and a comment on the recovery stretch row.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide to
 the IP, with its ports, operating conditions, main curves, the self-test's
@@ -135,6 +169,7 @@ CI.
 | R_L at half its length in schematic and layout | tundra | bandwidth | 309.2 MHz at ss_125C_1v62 sample 1, 9 of 25 runs below 350 MHz |
 | the sequencer judges only three of the four decisions | tundra | logic_bench | 2 failed checks (gain 30% low, above_lo stuck at 1) |
 | the follower without its deep n-well | tia_core | lvs | LVS mismatch |
+| the gain loop's mirror diode with four fingers | tundra | overload_rise | the sink runs out of range near 0.5 mA and the output folds back (170 mV of rise at tt_027C_1v80) |
 
 The R_L fault halves the loop gain, and the model follows it. `make
 fault-model` runs the model bench on a copy with the fault at tt_027C_1v80,
@@ -172,15 +207,17 @@ bandwidth row.
 
 layout/tia_core.tcl draws tia_core with the PDK's device generators in Magic
 (`make layout`, about a second), and `make layout-picture` draws the picture
-above. The cell is 103.5 um by 26.6 um (2739 um2). The follower sink MN runs
+above. The cell is 103.45 um by 26.55 um (2739.5 um2). The follower sink MN runs
 along the bottom. The middle row holds the follower MF in its own deep n-well,
 M1 beside Rf with a short metal 1 bridge from M1's gates to Rf, the clamp in
 its own deep n-well beside Rf, and RLS. The top row holds the load MP, RL, the
 cascode M2 and the level-shift source MLS. RL and Rf are both 1.41 um wide and
 upright. Every port is labelled on metal in the top cell.
 
-Only capacitance is extracted: 679 fF of wiring in all, of which 32 fF is on
-in, 36 fF on out and 82 fF on vc. The core bench loses 43 MHz at tt against
+The gain loop's input sink MB (32 fingers of 3 um) sits in the middle row to
+the right of the clamp, and RLS at the top right. Only capacitance is
+extracted: 714 fF of wiring in all, of which 46 fF is on in, 37 fF on out,
+82 fF on vc and 24 fF on vgl. The core bench loses 43 MHz at tt against
 the schematic (525 against 568 MHz), mostly on vc. The top level's estimated
 wire loads now hold only the top-level routes (vc to the comparators, the
 replicas' vc and the bias lines).
@@ -222,7 +259,9 @@ run ends in SIGNOFF OPEN.
 | `make flow` | runs the sequencer's OpenROAD flow and prints its slack and violations (about 70 s) |
 | `make fault-model` | runs the model bench on a copy with the R_L fault |
 | `make datasheet-plots` | draws doc/plots/ from the last `signoff run signoff/tundra.toml` |
-| `make headroom` | the operating-point report at every corner, which fails below 50 mV above V_dsat |
+| `make headroom` | the operating-point report of the extracted core at every corner, which fails below 50 mV above V_dsat or when a device or value is missing |
+| `make wide-figures` | prints the supply rejection, the gain loop's loop gain and the window's thresholds at every corner |
+| `make stimuli` | writes the PRBS7 light of the eyewide bench into build/stimuli/ |
 | `make layout` | draws the core into build/layout/tia_core.gds |
 | `make layout-picture` | draws doc/tia_core_layout.png from the layout |
 | `make crossings` | runs the benches at the eight crossings, outside CI, and writes doc/crossings_table.rst |
@@ -232,34 +271,21 @@ CI runs `.ci/run`, which installs its packages and calls `make test`.
 
 ## Run times
 
-The times below are wall-clock times of one run (ngspice on a single thread,
-or the command bench as a whole) in the signoff run of `.ci/run` on a clean
-clone of this commit's sources, on an 8-core machine.
-
-| Bench | Runs | Mean | Longest | Total |
-|---|---|---|---|---|
-| ac (with the inductor sweep) | 31 | 5.4 s | 6.5 s | 166 s |
-| loop | 25 | 17.1 s | 31.8 s | 427 s |
-| noise | 25 | 2.4 s | 3.4 s | 60 s |
-| dc | 25 | 12.8 s | 35.0 s | 321 s |
-| dac | 150 | 12.6 s | 25.8 s | 1893 s |
-| power | 5 | 6.1 s | 6.4 s | 30 s |
-| selftest | 26 | 44.7 s | 49.2 s | 1162 s |
-| recovery | 6 | 29.2 s | 30.9 s | 175 s |
-| model (block runs, fit and model runs) | 6 | 39.9 s | 54.1 s | 240 s |
-| logic (Verilator bench and Icarus reset test) | 1 | 4.7 s | 4.7 s | 5 s |
-| flow (OpenROAD flow and timing) | 1 | 61.7 s | 61.7 s | 62 s |
-
-The extracted core has one device a finger, which makes each run about twice
-as long as on the schematic. The spec check of that run took 614 s on 8 cores
-and its three faults 70 s, and the whole of `.ci/run` on a clean clone took
-733 s.
+The clean-clone `.ci/run` of 2026-12-23 on commit 3d35f2a took far longer
+than the 30 minutes aimed at: the spec check of signoff/tundra.toml took
+2221 s and its four faults 1846 s on 8 cores, while other simulations shared
+the machine. The eyewide bench (three eyes and two runs of 3 to 3.4 us of
+PRBS7 light on the extracted core) is the longest single run, about 7 to
+9 minutes a corner, and the gain-loop fault took 29 minutes because dcwide
+converges slowly once the loop runs out of range. dcwide now steps 50 uA
+instead of 10 uA to cut that. The per-bench table of the earlier release is
+no longer true and is left out until a run measures it again.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics: tia_core, tia_replica, bias_tree, test_dac, comparator |
+| cells/ | leaf cells as xschem schematics: tia_core, tia_replica, bias_tree, test_dac, comparator, gain_loop |
 | netlist/ | the top level tundra_rx and its estimated wire loads |
 | layout/ | the Magic script that draws tia_core |
 | scripts/ | the d_cosim build, the layout picture, the crossings run and the datasheet plots |
