@@ -11,6 +11,11 @@ class MeasureError(Exception):
     pass
 
 
+# a swing that was still moving when its record ended
+class NotSettledError(MeasureError):
+    pass
+
+
 # refuse a value that is not finite
 def check_finite(name, values):
     if not numpy.all(numpy.isfinite(numpy.asarray(values))):
@@ -280,7 +285,7 @@ def settling_s(time, voltage, start, offset, reference):
     outside = numpy.nonzero(numpy.abs(swing - final) > SETTLE_BAND * abs(final))[0]
     settled = outside[-1] + 1 if len(outside) else 0
     if settled > len(swing) - 1 - PATTERN_BITS:
-        raise MeasureError("the swing does not hold its final value for one pattern before the record ends")
+        raise NotSettledError("the swing does not hold its final value for one pattern before the record ends")
     last_bit = settled + PATTERN_BITS - 1
     return start + last_bit * BIT_S + offset - reference
 
@@ -310,6 +315,14 @@ def read_light_record(path, peak):
     return time, output, start, supply
 
 
+# report a record that never settled
+# A swing still moving at the end of its record is a result, not a broken run,
+# so the eyes of the same bench are still printed. The settling figure is left
+# out, and the row that reads it fails for want of a value.
+def report_unsettled(run, error):
+    print(f"eyewide: {run}: {error}; no settling figure", file=sys.stderr)
+
+
 # eyes at three peaks, settling from dark and start-up under light
 EYE_RUNS = [("200u", 200e-6, "200 uA"), ("1m", 1e-3, "1 mA"), ("2m", 2e-3, "2 mA")]
 
@@ -330,6 +343,8 @@ def eyewide(failures):
         time, output, start, _ = read_light_record("settle.dat", 2e-3)
         final = eye(time, output, start)
         print(f"settle_us = {1e6 * settling_s(time, output, start, final['offset_s'], start):.4f}")
+    except NotSettledError as error:
+        report_unsettled("settling", error)
     except MeasureError as error:
         failures.append(f"settling: {error}")
 
@@ -340,6 +355,8 @@ def eyewide(failures):
         settle = settling_s(time, output, start, final["offset_s"], ramp_end(time, supply))
         print(f"settle_us_startup = {1e6 * settle:.4f}")
         print(f"eye_pct_2m_startup = {final['eye_pct']:.3f}")
+    except NotSettledError as error:
+        report_unsettled("start-up", error)
     except MeasureError as error:
         failures.append(f"start-up: {error}")
 

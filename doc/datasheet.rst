@@ -636,7 +636,7 @@ silent in a transient.
 
 The wide-range mode has three open rows. The eye at 1 mA peak closes at
 ss_125C_1v62 (-4.9%), where both levels clip. The repair of the gain loop's
-offset slowed its start, so at ss_125C_1v62 the 2 mA light no longer settles
+offset slowed its start, so at every corner the 2 mA light no longer settles
 within the 3.4 us of the eyewide bench. The bandwidth at slow transistors with
 low resistors and capacitors falls to 336 MHz in some mismatch samples. The
 design notes record the attempts, and the project's pending list holds the

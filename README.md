@@ -99,9 +99,12 @@ power bench shows the start-up at every corner.
 | Start-up under 2 mA of light | at most 3 us | 2.36 | ss_125C_1v62 | eyewide | extracted core | met before the offset repair, pending after it |
 | Test path current in normal mode | at most 1 uA | 0.59 | ff_125C_1v98 | idle | extracted core | met |
 
-After the offset repair, `signoff sim` of the eyewide bench at ss_125C_1v62
-found the swing still growing at 3.15 us, so it no longer settles within the
-bench's 3.4 us record. The gain loop's time constant (gainloop bench, before
+After the offset repair, the clean-clone run of commit e4dfa6f found the
+2 mA swing still moving at the end of the eyewide bench's 3.4 us record at
+every corner, and its eyes then read 87.7% at least at 200 uA, 62.8% at
+least at 2 mA, and -0.7% at 1 mA at ss_125C_1v62 (60.3% at least elsewhere).
+That run's post voided the eyes with the settling, so the post now leaves out
+only the settling figure of a record that never settles. The gain loop's time constant (gainloop bench, before
 the repair, every corner without mismatch) is 1.2 to 1.8 us at 150 uA,
 0.21 to 0.34 us at 500 uA and 0.15 to 0.34 us at 2 mA, with 70 to 92 degrees
 of phase margin; 150 uA lies just above the threshold, where the loop gain is
