@@ -35,36 +35,31 @@ of its dark level, and integrates the error on 13 pF.
 ## Results
 
 Every figure below comes from `signoff run signoff/tundra.toml` inside
-`.ci/run` on a clean clone (the run of 2026-12-23 on commit 3d35f2a, 5
-mismatch samples at each corner and 30 for the DAC), unless its row says
-otherwise. That run failed the linearity row (17.3% at ff_125C_1v98 sample 3)
-because of the gain loop's offset. The repair that followed (wider followers,
-longer sinks and tails in the sense amplifier) is in this commit, and its
-linearity figure comes from `signoff sim` with 5 samples at every corner. A
-clean-clone CI run of this commit was started but had not finished when this
-table was written. The core (tia_core) is
-simulated from its drawn layout with its extracted wiring capacitance, and the
-other cells from their schematics. The report's own column says "schematic"
-for such a mixed netlist. The worst value over all corners and samples is
-given with the place where it fell.
+`.ci/run` on a clean clone (the run of 2026-12-23 on commit e4dfa6f, 5
+mismatch samples at each corner and 30 for the DAC). That commit's eyewide
+post voided the eyes together with the settling, which no longer settles, so
+its eye figures below are the post's own output read from the same run's
+folders. The post now keeps the eyes (this commit), which no full CI run has
+yet checked. The core (tia_core) is simulated from its drawn layout with its
+extracted wiring capacitance, and the other cells from their schematics.
 
 | Row | Limit | Worst | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
 | Transimpedance, typical | 65.5 to 66.5 dBohm | 66.19 | tt_027C_1v80 | ac | extracted core | met |
-| Transimpedance, every corner | 64 to 68 dBohm | 67.70 (least 64.70) | ss_125C_1v62 sample 1 (ff_n40C_1v98) | ac | extracted core | met |
-| Bandwidth | at least 350 MHz | 374.9 | ss_125C_1v62 sample 2 | ac | extracted core | met |
-| Peaking | at most 1.5 dB | 0.41 | ff_n40C_1v98 sample 1 | ac | extracted core | met |
-| Phase margin, core | at least 50 deg | 66.7 | ff_n40C_1v98 sample 1 | loop | extracted core | met |
+| Transimpedance, every corner | 64 to 68 dBohm | 67.70 (least 64.70) | ss_125C_1v62 sample 1 (ff_n40C_1v98 sample 5) | ac | extracted core | met |
+| Bandwidth | at least 350 MHz | 377.2 | ss_125C_1v62 sample 2 | ac | extracted core | met |
+| Peaking | at most 1.5 dB | 0.45 | ff_n40C_1v98 sample 1 | ac | extracted core | met |
+| Phase margin, core | at least 50 deg | 66.3 | ff_n40C_1v98 sample 1 | loop | extracted core | met |
 | Phase margin, replicas | at least 50 deg | 64.5 | ff_n40C_1v98 sample 2 | loop | schematic | met |
-| Input noise to 350 MHz | at most 200 nA rms | 118.7 | ff_125C_1v98 sample 4 | noise | extracted core | met |
-| DC transfer, 0 to 100 uA | at most 2% of full scale | 1.05 | ff_125C_1v98, 5 samples | dc (signoff sim, after the offset repair) | extracted core | met |
+| Input noise to 350 MHz | at most 200 nA rms | 118.1 | ff_125C_1v98 sample 5 | noise | extracted core | met |
+| DC transfer, 0 to 100 uA | at most 2% of full scale | 1.05 | ff_125C_1v98 sample 3 | dc | extracted core | met |
 | Test DAC code error | at most 5% | 4.08 | ff_n40C_1v98 sample 30 | dac | extracted core | met |
 | Power | at most 12 mW at tt | 7.84 | tt_027C_1v80 | power | extracted core | met |
 | Self-test, typical | pass | pass | tt_027C_1v80 | selftest | extracted core | met |
 | Self-test, every corner | pass | pass in all 25 runs | every corner | selftest | extracted core | met |
 | Recovery after 1 mA (stretch) | at most 5 ns | 7.18 | ss_125C_1v62 | recovery | extracted core | missed, printed |
-| Model bandwidth against the transistors | at most 10% | 0.77 | tt_027C_1v80 | model | model fitted to the extracted core | met |
-| Eye at 500 Mb/s, PRBS7, 10 uApp (stretch) | at least 70% | 88.66 | ff_125C_1v98 | model | model | met |
+| Model bandwidth against the transistors | at most 10% | 0.70 | tt_027C_1v80 | model | model fitted to the extracted core | met |
+| Eye at 500 Mb/s, PRBS7, 10 uApp (stretch) | at least 70% | 88.69 | ff_125C_1v98 | model | model | met |
 | Sequencer bench, failed checks | 0 | 0 of 56 | typical model | logic | model and RTL | met |
 | Sequencer bench, checks | at least 4 | 56 | typical model | logic | model and RTL | met |
 | Outputs unknown after reset | 0 | 0 | Icarus | logic | RTL | met |
@@ -73,10 +68,11 @@ given with the place where it fell.
 | Setup slack, slow / fast | at least 0 ns | 13.40 / 15.12 | ss_n40C_1v60 / ff_n40C_1v95 | flow | routed sequencer | met |
 | Hold slack, slow / fast | at least 0 ns | 0.559 / 0.157 | ss_n40C_1v60 / ff_n40C_1v95 | flow | routed sequencer | met |
 
-signoff/tia_core.toml ended in SIGNOFF PASS. The tundra run failed on the
-linearity row, which the repair now in this commit meets in `signoff sim`,
-and on the own row bandwidth_rclow, which now stands in signoff/pending with
-eye_1m, gain_settle and startup_light.
+signoff/tia_core.toml ended in SIGNOFF PASS, lock included. The tundra run
+ended in SIGNOFF FAIL: the eye rows had no value because the post failed on
+the settling, which this commit mends, and bandwidth_rclow, eye_1m,
+gain_settle and startup_light missed and stand in signoff/pending. Its four
+faults were caught (429 s).
 The model bench and its rows run at every corner, since their rows name no
 corner, and the model is fitted to the transistors of each corner in turn.
 
@@ -88,15 +84,15 @@ power bench shows the start-up at every corner.
 | Own row | Limit | Worst | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
 | Transimpedance, ss_n40C_1v62_rclow | 64 to 68 dBohm | 64.07 | ss_n40C_1v62_rclow sample 5 | ac | extracted core | met |
-| Bandwidth, ss_n40C_1v62_rclow | at least 350 MHz | 336.2 | ss_n40C_1v62_rclow sample 2 | ac | extracted core | missed, pending |
-| Start-up, every corner | at most 5 mV from the operating point | 0.17 | ff_125C_1v98 | power | extracted core | met |
+| Bandwidth, ss_n40C_1v62_rclow | at least 350 MHz | 341.8 | ss_n40C_1v62_rclow sample 2 | ac | extracted core | missed, pending |
+| Start-up, every corner | at most 5 mV from the operating point | 0.09 | ff_125C_1v98 | power | extracted core | met |
 | Rise of the dc transfer to 2 mA, 5 samples | at most 5 mV | 0 | every corner | dcwide | extracted core | met |
-| Photodiode bias to 2 mA, 5 samples | at least 0.3 V | 0.81 | ss_n40C_1v62 sample 5 | dcwide | extracted core | met |
-| Eye at 200 uA peak | at least 50% | 87.9 | ss_125C_1v62 | eyewide | extracted core | met |
-| Eye at 1 mA peak | at least 50% | -4.9 | ss_125C_1v62 | eyewide | extracted core | missed, pending |
-| Eye at 2 mA peak | at least 50% | 57.3 | ff_n40C_1v98 | eyewide | extracted core | met |
-| Settling under 2 mA from dark | at most 3 us | 2.41 | ss_125C_1v62 | eyewide | extracted core | met before the offset repair, pending after it |
-| Start-up under 2 mA of light | at most 3 us | 2.36 | ss_125C_1v62 | eyewide | extracted core | met before the offset repair, pending after it |
+| Photodiode bias to 2 mA, 5 samples | at least 0.3 V | 0.82 | ss_n40C_1v62 sample 2 | dcwide | extracted core | met |
+| Eye at 200 uA peak | at least 50% | 87.7 | ss_125C_1v62 | eyewide | extracted core | met |
+| Eye at 1 mA peak | at least 50% | -0.7 | ss_125C_1v62 | eyewide | extracted core | missed, pending |
+| Eye at 2 mA peak | at least 50% | 62.8 | ff_n40C_1v98 | eyewide | extracted core | met |
+| Settling under 2 mA from dark | at most 3 us | not settled within 3.4 us | every corner | eyewide | extracted core | missed, pending (2.41 us before the offset repair) |
+| Start-up under 2 mA of light | at most 3 us | not settled within 3 us | every corner | eyewide | extracted core | missed, pending (2.36 us before the offset repair) |
 | Test path current in normal mode | at most 1 uA | 0.59 | ff_125C_1v98 | idle | extracted core | met |
 
 After the offset repair, the clean-clone run of commit e4dfa6f found the
@@ -274,10 +270,12 @@ CI runs `.ci/run`, which installs its packages and calls `make test`.
 
 ## Run times
 
-The clean-clone `.ci/run` of 2026-12-23 on commit 3d35f2a took far longer
-than the 30 minutes aimed at: the spec check of signoff/tundra.toml took
-2221 s and its four faults 1846 s on 8 cores, while other simulations shared
-the machine. The eyewide bench (three eyes and two runs of 3 to 3.4 us of
+The clean-clone `.ci/run` runs take far longer than the 30 minutes aimed
+at. On commit 3d35f2a the spec check of signoff/tundra.toml took 2221 s and
+its four faults 1846 s on 8 cores, while other simulations shared the
+machine. On commit e4dfa6f, with dcwide in 50 uA steps, the spec check took
+2158 s and the faults 429 s, and the whole `.ci/run` about 46 minutes up to
+the failed signoff step. The eyewide bench (three eyes and two runs of 3 to 3.4 us of
 PRBS7 light on the extracted core) is the longest single run, about 7 to
 9 minutes a corner, and the gain-loop fault took 29 minutes because dcwide
 converges slowly once the loop runs out of range. dcwide now steps 50 uA
