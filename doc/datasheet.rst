@@ -319,7 +319,8 @@ Results
 
 Every figure below comes from one run, the ``signoff run signoff/tundra.toml`` inside
 ``.ci/run`` on a clean clone (2026-12-23), on the sources before the last
-repair of the gain loop's offset, which the linearity row needed, with 5
+repair of the gain loop's offset for the rows the repair does not touch, and
+after it for the linearity and bandwidth rows, with 5
 mismatch samples at each corner and 30 for the DAC. The worst value over the
 five corners, and over ss_n40C_1v62 with low resistors and capacitors where
 a row runs there, is given with its corner. The transistor rows simulate the
@@ -350,7 +351,7 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - extracted layout
    * - Bandwidth at -3 dB
      - at least 350 MHz
-     - 374.9 MHz at least
+     - 377.2 MHz at least
      - ss_125C_1v62
      - ac
      - extracted layout
@@ -380,7 +381,7 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - extracted layout
    * - DC transfer from its best straight line, 0 to 100 uA
      - at most 2% of full scale
-     - 1.05% at most (signoff sim with 5 samples, after the offset repair)
+     - 1.05% at most
      - ff_125C_1v98
      - dc
      - extracted layout
