@@ -3,12 +3,10 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from loop import insert_probe, probe_margin  # noqa: E402
+from loop import probe_margin, run_deck, write_probed  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # dc photocurrents at which the loop is opened, and their figure suffixes
@@ -61,23 +59,11 @@ def main():
 
     # write the probed netlist
     print("gainloop: inserting the probe at the sink's gate", flush=True)
-    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        text = insert_probe(handle.read(), "tia_core", "vgl")
-    probed = os.path.join(folder, "cells_probed.spice")
-    with open(probed, "w") as handle:
-        handle.write(text)
+    probed = write_probed(folder, [("tia_core", "vgl")])
 
     # run two ac sweeps at each light level
     runs = "".join(RUN.format(level=level, suffix=suffix) for level, suffix in LEVELS)
-    deck = os.path.join(folder, "gainloop.sp")
-    with open(deck, "w") as handle:
-        handle.write(BENCH.format(header=os.environ["SIGNOFF_HEADER"], netlist=probed, root=root, runs=runs))
-    print("gainloop: running ngspice", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "gainloop.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.MULTILINE):
-        raise MeasureError("ngspice failed, see gainloop.log")
+    run_deck(folder, "gainloop", BENCH.format(header=os.environ["SIGNOFF_HEADER"], netlist=probed, root=root, runs=runs))
 
     # judge the loop at each level
     # The time constant of a loop whose gain falls at 20 dB a decade is

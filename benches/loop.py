@@ -118,31 +118,42 @@ def numpy_any_differs(first, second):
     return any(abs(a - b) > 1e-6 * abs(a) for a, b in zip(first, second))
 
 
+# write the netlist that signoff simulates with a probe at each node
+def write_probed(folder, probes):
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        text = handle.read()
+    for cell, node in probes:
+        text = insert_probe(text, cell, node)
+    probed = os.path.join(folder, "cells_probed.spice")
+    with open(probed, "w") as handle:
+        handle.write(text)
+    return probed
+
+
+# run a deck in the run folder and keep its log
+def run_deck(folder, name, text):
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    print(f"{name}: running ngspice", flush=True)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.MULTILINE):
+        raise MeasureError(f"ngspice failed, see {name}.log")
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
     # write the probed netlist
     print("loop: inserting probes", flush=True)
-    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        text = handle.read()
-    for cell, node in PROBED.items():
-        text = insert_probe(text, cell, node)
-    probed = os.path.join(folder, "cells_probed.spice")
-    with open(probed, "w") as handle:
-        handle.write(text)
+    probed = write_probed(folder, PROBED.items())
 
     # run the six ac sweeps
     runs = "".join(RUN.format(name=name, path=path, node=node, ret=ret) for name, path, node, ret in PROBES)
-    deck = os.path.join(folder, "loop.sp")
-    with open(deck, "w") as handle:
-        handle.write(BENCH.format(header=os.environ["SIGNOFF_HEADER"], netlist=probed, root=root, runs=runs))
-    print("loop: running ngspice", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "loop.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.MULTILINE):
-        raise MeasureError("ngspice failed, see loop.log")
+    run_deck(folder, "loop", BENCH.format(header=os.environ["SIGNOFF_HEADER"], netlist=probed, root=root, runs=runs))
 
     # judge each loop
     margins = {name: probe_margin(folder, name) for name, _, _, _ in PROBES}

@@ -104,7 +104,9 @@ only the settling figure of a record that never settles. The gain loop's time co
 the repair, every corner without mismatch) is 1.2 to 1.8 us at 150 uA,
 0.21 to 0.34 us at 500 uA and 0.15 to 0.34 us at 2 mA, with 70 to 92 degrees
 of phase margin; 150 uA lies just above the threshold, where the loop gain is
-low.
+low. After the repair the same bench at tt_027C_1v80 (`signoff sim`, extracted
+core) gives 2.20, 0.38 and 0.28 us, a slower loop, which is why the settling
+rows now miss.
 
 The drawn core passes its own configuration (`signoff run
 signoff/tia_core.toml`, SIGNOFF PASS in the same CI run): zero DRC errors, an
