@@ -88,7 +88,21 @@ sim: netlists stimuli cosim model logic layout
 	done
 
 # run what CI runs
-test: netlists stimuli cosim model logic layout unit signoff datasheet-plots headroom wide-figures pending
+# The headroom and wide-range figures run beside signoff run, each bench in
+# its own run folder, on the sources already built (-o keeps make from
+# drawing the layout again under signoff run), and fill the cores that the
+# last benches of signoff run leave idle. Each log is printed when all three
+# have ended, and any failure fails the target.
+test: netlists stimuli cosim model logic layout unit
+	@$(MAKE) --no-print-directory -o netlists -o stimuli -o layout headroom >build/headroom.log 2>&1 & headroom=$$!; \
+	$(MAKE) --no-print-directory -o netlists -o stimuli -o layout wide-figures >build/wide-figures.log 2>&1 & wide=$$!; \
+	$(MAKE) --no-print-directory signoff; signoff_status=$$?; \
+	wait $$headroom; headroom_status=$$?; wait $$wide; wide_status=$$?; \
+	cat build/headroom.log build/wide-figures.log; \
+	[ $$headroom_status -eq 0 ] || echo "headroom failed" >&2; \
+	[ $$wide_status -eq 0 ] || echo "wide-figures failed" >&2; \
+	[ $$signoff_status -eq 0 ] && [ $$headroom_status -eq 0 ] && [ $$wide_status -eq 0 ]
+	@$(MAKE) --no-print-directory datasheet-plots pending
 
 unit:
 	@echo "== measurement tests"

@@ -61,13 +61,18 @@ meas dc out_v_100u find v(out) at=100u
 meas dc out_v_200u find v(out) at=200u
 meas dc out_v_500u find v(out) at=500u
 meas dc out_v_1m find v(out) at=1m
-meas dc out_v_2m find v(out) at=2m
+* The sweep's last point is 2 mA, checked above; a meas at its very end
+* falls out of the interval by rounding, so it is read by index.
+let out_v_2m = v(out)[points - 1]
+echo "out_v_2m = $&out_v_2m"
 
 * report the receiver's power without the photocurrent's own
 * The photocurrent enters from the supply node, so it is taken out of the
 * supply current before the product.
 let receiver_mw = -1e3 * v(vdd) * (i(vsupply) + "i-sweep")
-meas dc power_dark_mw find receiver_mw at=0
-meas dc power_2m_mw find receiver_mw at=2m
+let power_dark_mw = receiver_mw[0]
+let power_2m_mw = receiver_mw[points - 1]
+echo "power_dark_mw = $&power_dark_mw"
+echo "power_2m_mw = $&power_2m_mw"
 .endc
 .end

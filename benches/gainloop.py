@@ -6,7 +6,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from loop import probe_margin, run_deck, write_probed  # noqa: E402
+from loop import probe_gain, run_deck, write_probed  # noqa: E402
+from measure import loop_margin  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # dc photocurrents at which the loop is opened, and their figure suffixes
@@ -67,9 +68,17 @@ def main():
 
     # judge the loop at each level
     # The time constant of a loop whose gain falls at 20 dB a decade is
-    # 1/(2 pi f) at its unity crossing.
-    for _, suffix in LEVELS:
-        margin = probe_margin(folder, f"gain_{suffix}")
+    # 1/(2 pi f) at its unity crossing. Near its threshold the sink is still
+    # off, and a loop gain below 1 at the lowest frequency is printed as that:
+    # the loop has not closed at this level, so it has no crossover.
+    for level, suffix in LEVELS:
+        frequency, gain = probe_gain(folder, f"gain_{suffix}")
+        a0 = abs(gain[0])
+        if a0 <= 1 and gain[0].real > 0:
+            print(f"a0_{suffix} = {a0:.3f}")
+            print(f"gainloop: the loop is not closed at {level}: its gain is {a0:.3f} at {frequency[0]:.0f} Hz")
+            continue
+        margin = loop_margin(frequency, gain)
         print(f"a0_{suffix} = {margin['a0']:.1f}")
         print(f"crossover_khz_{suffix} = {margin['crossover_hz'] / 1e3:.1f}")
         print(f"pm_deg_{suffix} = {margin['pm_deg']:.2f}")

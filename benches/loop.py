@@ -103,15 +103,20 @@ PROBES = [("core", "xrx.xcore", "in", "in"),
           ("replica_lo", "xrx_test.xreplica_lo", "iin", "xrx_test.ilo")]
 
 
-# margin of one probe from its two data files
-def probe_margin(folder, name):
+# loop gain of one probe from its two data files, with its frequencies
+def probe_gain(folder, name):
     voltage = read_wrdata(os.path.join(folder, f"{name}_voltage.dat"), 6)
     current = read_wrdata(os.path.join(folder, f"{name}_current.dat"), 3)
     if len(voltage) != len(current) or numpy_any_differs(voltage[:, 0], current[:, 0]):
         raise MeasureError(f"the two runs of {name} have different frequencies")
     gain = loop_gain(voltage[:, 1] + 1j * voltage[:, 2], voltage[:, 4] + 1j * voltage[:, 5],
                      current[:, 1] + 1j * current[:, 2])
-    return loop_margin(voltage[:, 0], gain)
+    return voltage[:, 0], gain
+
+
+# margin of one probe from its two data files
+def probe_margin(folder, name):
+    return loop_margin(*probe_gain(folder, name))
 
 
 def numpy_any_differs(first, second):

@@ -58,7 +58,7 @@ wrdata transistor_dc.dat v(out)
 """
 
 SWEEP_STOP = "1m"
-SWEEP_STEP = "5u"
+SWEEP_STEP = "10u"
 EYE_AMPLITUDE_A = 10e-6
 NOISE_BAND_HZ = (1e6, 350e6)
 RECORD_SAMPLE_S = 10e-12

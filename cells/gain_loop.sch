@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 1060 480 0 0 {name=l48 lab=vbp}
 C {devices/lab_pin.sym} 1100 510 0 0 {name=l49 lab=rref}
 C {devices/lab_pin.sym} 1100 480 0 0 {name=l50 lab=vdd}
 T {10 uA into the dark-level copy} 1140 515 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MREF L=0.15 W=2.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MREF L=0.15 W=1.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 20 610 0 0 {name=l51 lab=rref}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l52 lab=rref}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l54 lab=vss}
-T {1/100 of M1 near its density, the input's dark level} 60 675 0 0 0.2 0.2 {}
+T {1/150 of M1: 1.5 times its density, so the copy sits near the dark input, whose drain is lower} 60 675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 360 640 0 0 {name=RA W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 610 0 0 {name=l55 lab=ia}
 C {devices/lab_pin.sym} 360 670 0 0 {name=l56 lab=in}
@@ -189,8 +189,8 @@ C {sky130_fd_pr/res_high_po.sym} 0 1120 0 0 {name=RSD W=0.35 L=50 model=res_high
 C {devices/lab_pin.sym} 0 1090 0 0 {name=l92 lab=sb}
 C {devices/lab_pin.sym} 0 1150 0 0 {name=l93 lab=sa}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l94 lab=vss}
-T {45 kOhm keeps the pair linear over 0.2 V of error} 60 1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1120 0 0 {name=MTA L=1.4 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {45 kOhm keeps the pair linear over 0.3 V of error} 60 1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1120 0 0 {name=MTA L=1.4 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -198,8 +198,8 @@ C {devices/lab_pin.sym} 380 1090 0 0 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 340 1120 0 0 {name=l96 lab=vbp}
 C {devices/lab_pin.sym} 380 1150 0 0 {name=l97 lab=sa}
 C {devices/lab_pin.sym} 380 1120 0 0 {name=l98 lab=vdd}
-T {5 uA, large because its mismatch times RSD is an input offset} 420 1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1120 0 0 {name=MTB L=1.4 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {4 uA sets the slew on CI; 28 um2 to match, since its mismatch times RSD is an input offset} 420 1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1120 0 0 {name=MTB L=1.4 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -207,8 +207,8 @@ C {devices/lab_pin.sym} 740 1090 0 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 700 1120 0 0 {name=l100 lab=vbp}
 C {devices/lab_pin.sym} 740 1150 0 0 {name=l101 lab=sb}
 C {devices/lab_pin.sym} 740 1120 0 0 {name=l102 lab=vdd}
-T {5 uA, large because its mismatch times RSD is an input offset} 780 1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1120 0 0 {name=MLA L=2 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {4 uA sets the slew on CI; 28 um2 to match, since its mismatch times RSD is an input offset} 780 1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1120 0 0 {name=MLA L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -216,8 +216,8 @@ C {devices/lab_pin.sym} 1100 1090 0 0 {name=l103 lab=da}
 C {devices/lab_pin.sym} 1060 1120 0 0 {name=l104 lab=da}
 C {devices/lab_pin.sym} 1100 1150 0 0 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 1100 1120 0 0 {name=l106 lab=vss}
-T {wide, lets o1 fall to 0.1 V} 1140 1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MLB L=2 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {long, in strong inversion: its mismatch current over 1/RSD is an input offset} 1140 1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MLB L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} 20 1250 0 0 {name=l107 lab=o1}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l108 lab=da}
 C {devices/lab_pin.sym} 20 1310 0 0 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 20 1280 0 0 {name=l110 lab=vss}
-T {wide, lets o1 fall to 0.1 V} 60 1315 0 0 0.2 0.2 {}
+T {long, in strong inversion: its mismatch current over 1/RSD is an input offset} 60 1315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1280 0 0 {name=CI W=81 L=81 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 1250 0 0 {name=l111 lab=o1}
 C {devices/lab_pin.sym} 360 1310 0 0 {name=l112 lab=vss}

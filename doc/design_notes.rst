@@ -322,15 +322,49 @@ The repair costs the start. With the longer tails the eyewide bench at
 ss_125C_1v62 no longer settles within its 3.4 us record, and the swing still
 grows at 3.15 us, where it had settled in 2.4 us before. With the old tails
 and the new followers the linearity failed again (10.4% at ff_125C_1v98), so
-the tails stay, and the rows gain_settle and startup_light stand in the
-pending list until the amplifier gets a faster start at the same offset, for
-example more tail current with a lower degeneration.
+the long tails stayed, and the next note gives the faster start.
 
 The same run missed its own row bandwidth_rclow in 2 of 5 samples (336 MHz
 at worst) at slow transistors with low resistors and capacitors. The input
 sink adds about 25 fF of drain and gate capacitance to the input, and the
 shorter level shift lowers the loop gain at ss_n40C_1v62 (A0 from 12.6 to
 11.9 on the schematic). The row stands in the pending list.
+
+Gain loop that started too slowly after the offset repair
+---------------------------------------------------------
+
+After the offset repair the integrator slewed at 0.24 V/us: its 8 um by 1.4 um
+tails gave 1.6 uA each into 13 pF, and o1 had to climb about 0.6 V from its
+dark floor to its level under 2 mA. The 2 mA swing therefore still moved at
+the end of the 3.4 us record at every corner.
+
+The amplifier's offset and its slew are tied. Its transconductance is about
+1/RSD, fixed by the loop's time constant on CI. A current mismatch dI/I in the
+tails or the mirror is an input offset of about (dI/I) times I times RSD, and
+the slew is I/CI. More current at the same degeneration speeds the start and
+grows the offset by the same factor, less only what the larger devices gain
+in matching. The sensed error is the average of the Rf term and the input's
+rise, so 1 mV of offset moves the threshold by about 1 uA, and the threshold
+sat only 13 uA above full scale at tt_027C_1v80. Four attempts, each run with
+signoff sim on the extracted core and the gain loop from its schematic:
+
+- Tails 40 um by 1.4 um (8 uA): the 2 mA swing settled in 1.79 us at
+  ss_125C_1v62, but the linearity row read 5.62% at ff_125C_1v98 in
+  sample 3 of 5.
+- Tails 20 um by 1.4 um (4 uA): 2.92% in the same sample.
+- The same tails and a dark-level copy at twice the input's density, which
+  lifts the threshold to about 145 uA: 0.055% at worst, but at ss_125C_1v62
+  the stage compresses further before the loop acts, the 2 mA eye fell to
+  55.7%, the settling took 2.71 us, and the start under light did not settle
+  within its record.
+- The same tails, the mirror in strong inversion (4 um by 8 um, against
+  10 um by 2 um, whose mismatch had been the largest term) and the copy at
+  1.5 times the density: 0.87% at worst at ff_125C_1v98 with 5 samples, and
+  at ss_125C_1v62 settling in 2.58 us, start-up under light in 2.52 us, the
+  2 mA eye 65.4% and the 200 uA eye 88.8%.
+
+The last one is kept. The figures at every corner come from the signoff run
+in the README.
 
 Replicas that drew current in normal mode
 -----------------------------------------
