@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := tia_core tia_replica bias_tree test_dac comparator gain_loop
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac loop noise dc dac power selftest recovery op model logic dcwide eyewide psrr gainloop window idle
+BENCHES := ac loop noise dc dac power selftest recovery op model logic dcwide eyewide settlewide startwide psrr gainloop window idle
 CORNERS := tt_027C_1v80 ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
 .PHONY: wide-figures all netlists stimuli cosim model logic flow fault-model datasheet-plots layout layout-picture check-tools sim test unit signoff headroom pending crossings clean

@@ -24,6 +24,10 @@ xrx in out iref code3 code2 code1 code0 test_en cmp_strobe above_hi above_lo vdd
 cload out 0 0.2p
 .csparam supply = {vdd}
 
+* the KLU solver runs this deck faster than the default one, to the same
+* figures within 0.2%
+.option klu
+
 .control
 set num_threads=1
 

@@ -324,10 +324,22 @@ def report_unsettled(run, error):
 
 
 # eyes at three peaks, settling from dark and start-up under light
+# The eyewide, settlewide and startwide benches each make one part of the runs
+# and name it; with no part named, all three are read.
 EYE_RUNS = [("200u", 200e-6, "200 uA"), ("1m", 1e-3, "1 mA"), ("2m", 2e-3, "2 mA")]
+EYEWIDE_PARTS = ("eyes", "settle", "startup")
 
 
-def eyewide(failures):
+def eyewide(failures, parts=EYEWIDE_PARTS):
+    if "eyes" in parts:
+        eyes(failures)
+    if "settle" in parts:
+        settle(failures)
+    if "startup" in parts:
+        startup(failures)
+
+
+def eyes(failures):
     for name, peak, label in EYE_RUNS:
         print(f"eyewide: eye at {label}", file=sys.stderr)
         try:
@@ -338,6 +350,8 @@ def eyewide(failures):
         except MeasureError as error:
             failures.append(f"eye at {label}: {error}")
 
+
+def settle(failures):
     print("eyewide: settling at 2 mA from dark", file=sys.stderr)
     try:
         time, output, start, _ = read_light_record("settle.dat", 2e-3)
@@ -348,6 +362,8 @@ def eyewide(failures):
     except MeasureError as error:
         failures.append(f"settling: {error}")
 
+
+def startup(failures):
     print("eyewide: start-up under 2 mA", file=sys.stderr)
     try:
         time, output, start, supply = read_light_record("startup.dat", 2e-3)
@@ -363,13 +379,17 @@ def eyewide(failures):
 
 def main(argv):
     if argv[:1] == ["eyewide"]:
+        parts = argv[1:] or list(EYEWIDE_PARTS)
+        unknown = [part for part in parts if part not in EYEWIDE_PARTS]
+        if unknown:
+            raise MeasureError(f"unknown part of the eyewide runs: {' '.join(unknown)}")
         failures = []
-        eyewide(failures)
+        eyewide(failures, parts)
         if failures:
             raise MeasureError("; ".join(failures))
         return
     if len(argv) < 2:
-        raise MeasureError("usage: measure.py nonlinearity|dac FILE, or measure.py eyewide")
+        raise MeasureError("usage: measure.py nonlinearity|dac FILE, or measure.py eyewide [eyes] [settle] [startup]")
     command, arguments = argv[0], argv[1:]
     if command == "nonlinearity":
         data = read_wrdata(arguments[0], 2)

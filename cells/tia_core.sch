@@ -73,11 +73,11 @@ C {devices/lab_pin.sym} 700 160 0 0 {name=l25 lab=vbls}
 C {devices/lab_pin.sym} 740 190 0 0 {name=l26 lab=out}
 C {devices/lab_pin.sym} 740 160 0 0 {name=l27 lab=vdd}
 T {0.98 mA level-shift current at tt, 40 times its diode} 780 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 160 0 0 {name=RLS W=5.73 L=1.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 160 0 0 {name=RLS W=5.73 L=1.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 130 0 0 {name=l28 lab=out}
 C {devices/lab_pin.sym} 1080 190 0 0 {name=l29 lab=fs}
 C {devices/lab_pin.sym} 1060 160 0 0 {name=l30 lab=vss}
-T {150 Ohm, 0.15 V of level shift at tt, leaves the follower room to 165 uA at ss_125C_1v62} 1140 195 0 0 0.2 0.2 {}
+T {0.17 V of level shift at tt; longer lifts A0 and the bandwidth, shorter leaves the follower more room above full scale at ss_125C_1v62} 1140 195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=RF W=1.41 L=8.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l31 lab=in}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l32 lab=out}

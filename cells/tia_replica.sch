@@ -100,36 +100,36 @@ C {sky130_fd_pr/res_high_po.sym} 360 480 0 0 {name=RL7 W=1.41 L=4 model=res_high
 C {devices/lab_pin.sym} 360 450 0 0 {name=l46 lab=rl_7}
 C {devices/lab_pin.sym} 360 510 0 0 {name=l47 lab=vc}
 C {devices/lab_pin.sym} 340 480 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 720 480 0 0 {name=RLS0 W=5.73 L=1.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 480 0 0 {name=RLS0 W=5.73 L=1.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 450 0 0 {name=l49 lab=out}
 C {devices/lab_pin.sym} 720 510 0 0 {name=l50 lab=rls_1}
 C {devices/lab_pin.sym} 700 480 0 0 {name=l51 lab=vss}
 T {8 core RLS units in series} 780 515 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 480 0 0 {name=RLS1 W=5.73 L=1.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 480 0 0 {name=RLS1 W=5.73 L=1.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 450 0 0 {name=l52 lab=rls_1}
 C {devices/lab_pin.sym} 1080 510 0 0 {name=l53 lab=rls_2}
 C {devices/lab_pin.sym} 1060 480 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=RLS2 W=5.73 L=1.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=RLS2 W=5.73 L=1.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 610 0 0 {name=l55 lab=rls_2}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l56 lab=rls_3}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l57 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 360 640 0 0 {name=RLS3 W=5.73 L=1.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 360 640 0 0 {name=RLS3 W=5.73 L=1.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 610 0 0 {name=l58 lab=rls_3}
 C {devices/lab_pin.sym} 360 670 0 0 {name=l59 lab=rls_4}
 C {devices/lab_pin.sym} 340 640 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 720 640 0 0 {name=RLS4 W=5.73 L=1.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 640 0 0 {name=RLS4 W=5.73 L=1.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 610 0 0 {name=l61 lab=rls_4}
 C {devices/lab_pin.sym} 720 670 0 0 {name=l62 lab=rls_5}
 C {devices/lab_pin.sym} 700 640 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1080 640 0 0 {name=RLS5 W=5.73 L=1.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 640 0 0 {name=RLS5 W=5.73 L=1.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 610 0 0 {name=l64 lab=rls_5}
 C {devices/lab_pin.sym} 1080 670 0 0 {name=l65 lab=rls_6}
 C {devices/lab_pin.sym} 1060 640 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RLS6 W=5.73 L=1.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RLS6 W=5.73 L=1.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l67 lab=rls_6}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l68 lab=rls_7}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 360 800 0 0 {name=RLS7 W=5.73 L=1.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 360 800 0 0 {name=RLS7 W=5.73 L=1.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 770 0 0 {name=l70 lab=rls_7}
 C {devices/lab_pin.sym} 360 830 0 0 {name=l71 lab=fs}
 C {devices/lab_pin.sym} 340 800 0 0 {name=l72 lab=vss}

@@ -326,9 +326,21 @@ the long tails stayed, and the next note gives the faster start.
 
 The same run missed its own row bandwidth_rclow in 2 of 5 samples (336 MHz
 at worst) at slow transistors with low resistors and capacitors. The input
-sink adds about 25 fF of drain and gate capacitance to the input, and the
-shorter level shift lowers the loop gain at ss_n40C_1v62 (A0 from 12.6 to
-11.9 on the schematic). The row stands in the pending list.
+sink adds drain and gate capacitance to the input, and the shorter level
+shift lowers the loop gain at ss_n40C_1v62 (A0 from 12.6 to 11.9 on the
+schematic). Three attempts, on that crossing:
+
+- The sink at half its size (48 um by 0.15 um): 412.1 to 415.8 MHz without
+  mismatch on the schematic, and 419.5 MHz with no sink at all. The sink
+  costs under 2%, while the worst sample missed by 2.4%, so it is not the
+  cause.
+- R_LS back at 2.0 um: 383.3 MHz at worst in 5 samples (signoff sim,
+  extracted core), but at ss_125C_1v62 the 2 mA eye fell to 52.1% and the
+  200 uA eye to 75.7%.
+- R_LS at 1.8 um: 361.4 MHz at worst in 5 samples, with the 2 mA eye at
+  63.2% and the 200 uA eye at 85.3% at ss_125C_1v62. This one is kept, with
+  the replica's segments and the drawn core following it (DRC and LVS clean,
+  signoff run of tia_core).
 
 Gain loop that started too slowly after the offset repair
 ---------------------------------------------------------

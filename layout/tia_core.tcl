@@ -11,7 +11,7 @@ set size {
     MCL  {w 32   l 0.15 nf 8}
     MB   {w 96   l 0.5  nf 32}
     RL   {w 1.41 l 4}
-    RLS  {w 5.73 l 1.7}
+    RLS  {w 5.73 l 1.8}
     RF   {w 1.41 l 8.3}
 }
 set output build/layout/tia_core

@@ -710,6 +710,17 @@ class Eyewide(unittest.TestCase):
         self.assertIn("eye_pct_200u = ", output.getvalue())
         self.assertIn("settle_us_startup = ", output.getvalue())
 
+    def test_one_part(self):
+        print("eyewide: the startwide bench's part reads its own run alone")
+        for name in ("eye_200u", "eye_1m", "eye_2m", "settle"):
+            os.remove(os.path.join(self.folder, f"{name}.dat"))
+        figures = run_main(self.folder, ["eyewide", "startup"])
+        self.assertEqual(set(figures), {"settle_us_startup", "eye_pct_2m_startup"})
+
+    def test_unknown_part(self):
+        with self.assertRaisesRegex(MeasureError, "unknown part"):
+            run_main(self.folder, ["eyewide", "settling"])
+
     def test_garbled_run(self):
         with open(os.path.join(self.folder, "settle.dat"), "a") as handle:
             handle.write("1e-6 0.7 1e-6 x 1e-6 1.8\n")

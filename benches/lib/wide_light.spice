@@ -1,0 +1,23 @@
+* receiver under PRBS7 light, shared by the eyewide, settlewide and startwide
+* benches
+* Each deck sets supply_from (the supply's value at time zero, ramped to vdd
+* in 200 ns), ipeak and idle (the light's peak and its level before the
+* pattern, as a share of the peak) and start (the pattern's start).
+
+* supply, flat or ramped from zero, and reference
+vsupply source 0 pwl(0 {supply_from} 200n {vdd})
+rsupply source vdd 1
+xreference vdd iref reference
+
+* PRBS7 photocurrent through an ammeter, photodiode and package
+xlight vdd light prbs7_light ipeak={ipeak} idle={idle} start={start}
+vlight light junction 0
+xpd vdd anode junction photodiode
+xpackage anode in 0 package
+
+* receiver in normal mode, next stage as load
+vtest test_en 0 0
+vstrobe cmp_strobe 0 0
+vcode code 0 0
+xrx in out iref code code code code test_en cmp_strobe above_hi above_lo vdd 0 tundra_rx
+cload out 0 0.2p

@@ -1,0 +1,22 @@
+* tundra-rx start-up under 2 mA of light
+
+.include lib/fixture.spice
+.include ../netlist/tundra_rx.spice
+.include ../build/stimuli/prbs7_light.spice
+.param supply_from=0 ipeak=2m idle=0 start=0
+.include lib/wide_light.spice
+
+* the KLU solver runs this deck faster than the default one, to the same
+* figures within 0.2%
+.option klu
+
+.control
+set num_threads=1
+save v(out) i(vlight) v(source)
+
+* start up with the light on from time zero, in 200 ps steps as in the
+* settlewide bench
+tran 100p 3.0u 0 200p
+wrdata startup.dat v(out) i(vlight) v(source)
+.endc
+.end
