@@ -373,10 +373,16 @@ signoff sim on the extracted core and the gain loop from its schematic:
   10 um by 2 um, whose mismatch had been the largest term) and the copy at
   1.5 times the density: 0.87% at worst at ff_125C_1v98 with 5 samples, and
   at ss_125C_1v62 settling in 2.58 us, start-up under light in 2.52 us, the
-  2 mA eye 65.4% and the 200 uA eye 88.8%.
+  2 mA eye 65.4% and the 200 uA eye 88.8%. The clean-clone run of this
+  design (with R_LS at 1.8 um, see the note before) met every row but eye_1m,
+  which read 49.7% at ss_n40C_1v62 besides its miss at ss_125C_1v62.
+- The copy at 1.33 times the density (1.8 um against 2.4 um): 1.23% at worst
+  at ff_125C_1v98, and the 1 mA eye 53.0% at ss_n40C_1v62. At 1.25 times
+  (2.0 um) the linearity read 1.67% and that eye 56.1%.
 
-The last one is kept. The figures at every corner come from the signoff run
-in the README.
+The copy at 1.33 times is kept, as the balance between the linearity row and
+the 1 mA eye at ss_n40C_1v62. The figures at every corner come from the
+signoff run in the README.
 
 Replicas that drew current in normal mode
 -----------------------------------------
