@@ -197,18 +197,18 @@ The gain loop compares the voltage across Rf with the drop of 10 uA across
 adds the input's rise above a copy of its dark level. It integrates the error
 on a 13 pF capacitor and drives the sink at ``in`` through a mirror, so the
 average photocurrent leaves before Rf and never crosses the level-shift
-resistor. Below the threshold the sink is off. Without mismatch the dc
-transfer from 0 to 100 uA moves by less than 0.3% against a receiver without
-the loop, and with 5 mismatch samples the linearity stays within 1.05% of
-full scale. A 1 mA,
-10 ns pulse carries too little charge to move the loop.
+resistor. Below the threshold the sink is off, and with 5 mismatch samples
+the dc transfer from 0 to 100 uA stays within 1.23% of full scale of its best
+straight line (ff_125C_1v98 sample 3). A 1 mA, 10 ns pulse carries too
+little charge to move the loop much: its integrator moves by 11.2 mV at most
+(recovery bench, same run).
 
 A DC photocurrent above the threshold gives a flat output. Under NRZ light
 above the threshold the loop holds the average, and both levels clip, so the
 output swings between the stage's floor and its top. The eye is judged
 against that swing.
 
-.. list-table:: Wide-range figures, extracted core, clean-clone CI run of 2026-12-23 before the offset repair
+.. list-table:: Wide-range figures, extracted core, clean-clone CI run of 2026-12-23 on commit eee3f1e
    :header-rows: 1
    :widths: 40 18 22 20
 
@@ -222,32 +222,32 @@ against that swing.
      - every corner
    * - Least reverse bias of the photodiode, 5 samples
      - at least 0.3 V
-     - 0.81 V
+     - 0.82 V
      - ss_n40C_1v62
    * - Eye at 200 uA peak
      - at least 50%
-     - 87.9%
+     - 85.9%
      - ss_125C_1v62
    * - Eye at 1 mA peak
      - at least 50%
-     - -4.9%, missed (60.0% at ff_n40C_1v98 elsewhere)
+     - -17.0%, missed (53.0% at ss_n40C_1v62, the least elsewhere)
      - ss_125C_1v62
    * - Eye at 2 mA peak
      - at least 50%
-     - 57.3%
+     - 56.8%
      - ff_n40C_1v98
    * - Settling from dark under 2 mA light
      - at most 3 us
-     - 2.41 us
+     - 2.54 us (1.78 us at best)
      - ss_125C_1v62
    * - Settling from a supply ramp under 2 mA light
      - at most 3 us
-     - 2.36 us
+     - 2.51 us (1.75 us at best)
      - ss_125C_1v62
    * - Receiver power in the dark and under 2 mA, photocurrent excluded
      - 
-     - 8.14 and 8.32 mW
-     - tt_027C_1v80
+     - 8.15 and 8.28 mW
+     - tt_027C_1v80 sample 1
    * - Current of the test path in normal mode
      - at most 1 uA
      - 0.59 uA
@@ -261,23 +261,30 @@ against that swing.
 
 The loop settles with a time constant that grows as the light falls, because
 the sink follows its drive in square law. The gainloop bench opens the loop at
-the sink's gate under dc light:
+the sink's gate under dc light (``make wide-figures`` in the same CI run):
 
-.. list-table:: Gain loop, extracted core, every corner without mismatch, before the offset repair
+.. list-table:: Gain loop, extracted core, every corner without mismatch
    :header-rows: 1
 
    * - Light
      - Time constant
      - Phase margin
    * - 150 uA
-     - 1.2 to 1.8 us
-     - 87 to 92 deg
+     - 2.2 to 9.1 us
+     - 88 to 105 deg
    * - 500 uA
-     - 0.21 to 0.34 us
+     - 0.22 to 0.37 us
      - 71 to 77 deg
    * - 2 mA
-     - 0.15 to 0.34 us
-     - 70 to 77 deg
+     - 0.16 to 0.37 us
+     - 69 to 76 deg
+
+At 150 uA, just above the threshold, the sink has barely begun to conduct, so
+the loop is slow there; the settling from dark stays within 2.54 us because
+the integrator slews across that region. At the end of the start-up record
+under 2 mA (3 us) the eye reads 30.6% at ss_125C_1v62 and 46.3% at
+ss_n40C_1v62 against 64.4% and 63.2% for the eye from the operating point,
+because the levels still creep after the swing has settled.
 
 
 Note that the photodiode's junction sees about 0.1 V less reverse bias than
@@ -294,36 +301,35 @@ cathode from a filtered supply, through an RC filter whose corner lies well
 below the ripple's frequency. That gains 17 dB at 100 MHz at tt_027C_1v80. The psrr bench gives the supply-to-output
 gain without mismatch:
 
-.. list-table:: Supply-to-output gain, extracted core, before the offset repair
+.. list-table:: Supply-to-output gain, extracted core, make wide-figures in the CI run of commit eee3f1e
    :header-rows: 1
 
    * - Frequency
      - Cathode on the supply, tt / worst corner
      - Cathode on a quiet bias, tt / worst corner
    * - 1 MHz
-     - -24.4 / -23.2 dB
-     - -24.7 / -23.5 dB
+     - -24.5 / -23.3 dB
+     - -24.8 / -23.6 dB
    * - 10 MHz
      - -15.1 / -14.0 dB
      - -23.8 / -22.3 dB
    * - 100 MHz
      - +4.6 / +5.8 dB
-     - -12.4 / -9.9 dB
+     - -12.6 / -9.8 dB
    * - 300 MHz
-     - +14.3 / +14.3 dB
-     - -3.0 / -1.5 dB
+     - +14.4 / +14.5 dB
+     - -3.1 / -1.5 dB
 
 
 Results
 -------
 
 Every figure below comes from one run, the ``signoff run signoff/tundra.toml`` inside
-``.ci/run`` on a clean clone (2026-12-23), on the sources before the last
-repair of the gain loop's offset for the rows the repair does not touch, and
-after it for the linearity and bandwidth rows, with 5
-mismatch samples at each corner and 30 for the DAC. The worst value over the
-five corners, and over ss_n40C_1v62 with low resistors and capacitors where
-a row runs there, is given with its corner. The transistor rows simulate the
+``.ci/run`` on a clean clone (2026-12-23, commit eee3f1e), with 5 mismatch
+samples at each corner and 30 for the DAC. The worst value over the five
+corners is given with its corner. At slow transistors with low resistors and
+capacitors the same run gives 64.10 dBohm at least and 361.3 MHz at least
+(5 samples). The transistor rows simulate the
 core from its extracted layout and the other cells from their schematics.
 The flow rows time the routed sequencer with its extracted parasitics.
 
@@ -351,37 +357,37 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - extracted layout
    * - Bandwidth at -3 dB
      - at least 350 MHz
-     - 377.2 MHz at least
+     - 381.3 MHz at least
      - ss_125C_1v62
      - ac
      - extracted layout
    * - Peaking
      - at most 1.5 dB
-     - 0.41 dB at most
+     - 0.50 dB at most
      - ff_n40C_1v98
      - ac
      - extracted layout
    * - Phase margin, core loop
      - at least 50 deg
-     - 66.7 deg at least
+     - 66.1 deg at least
      - ff_n40C_1v98
      - loop
      - extracted layout
    * - Phase margin, replica loops
      - at least 50 deg
-     - 64.5 deg at least
+     - 64.3 deg at least
      - ff_n40C_1v98
      - loop
      - schematic
    * - Input noise, output noise to 350 MHz over ZT
      - at most 200 nA rms
-     - 118.7 nA rms at most
+     - 117.7 nA rms at most
      - ff_125C_1v98
      - noise
      - extracted layout
    * - DC transfer from its best straight line, 0 to 100 uA
      - at most 2% of full scale
-     - 1.05% at most
+     - 1.23% at most
      - ff_125C_1v98
      - dc
      - extracted layout
@@ -393,7 +399,7 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - extracted layout
    * - Power in normal operation
      - at most 12 mW
-     - 7.84 mW
+     - 7.85 mW
      - tt_027C_1v80
      - power
      - extracted layout
@@ -405,25 +411,25 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - extracted layout
    * - Start-up, error after a 200 ns supply ramp
      - at most 5 mV
-     - 0.17 mV at most
+     - 0.55 mV at most
      - ff_125C_1v98
      - power
      - extracted layout
    * - Recovery after a 1 mA pulse (stretch)
      - at most 5 ns
-     - 4.2 to 7.2 ns, missed
+     - 4.6 to 7.3 ns, missed
      - ss_125C_1v62 worst
      - recovery
      - extracted layout
    * - Model bandwidth against the transistors
      - at most 10%
-     - 0.77% at most
-     - tt_027C_1v80
+     - 0.62% at most
+     - ff_125C_1v98
      - model
      - model
    * - Eye at 500 Mb/s, PRBS7, 10 uApp, with noise (stretch)
      - at least 70%
-     - 88.66% at least
+     - 88.58% at least
      - ff_125C_1v98
      - model
      - model
@@ -625,20 +631,21 @@ Known limits
 
 The recovery after a 1 mA input pulse is a stretch row of the specification
 and is not met. The output returns within 12.5 mV of its dark level
-4.2 ns after the pulse at the best corner and 7.2 ns at ss_125C_1v62
-(extracted layout), and misses 5 ns at three of the six corners where it
-runs. The input peaks at 1.29 V at tt_027C_1v80 during the pulse, and the
-gain loop's integrator moves by 9 mV at ss_125C_1v62.
+4.6 ns after the pulse at the best corner and 7.3 ns at ss_125C_1v62
+(extracted layout), and misses 5 ns at four of the six corners where it
+runs. The input peaks at 1.30 V at tt_027C_1v80 during the pulse, and the
+gain loop's integrator moves by 10.0 mV at ss_125C_1v62.
 
 The self-test cannot see DAC bits 0 and 1, nor a transimpedance that is too
 high by less than 44% (see Self-test). The model is fitted at one corner per
 run, and its noise is an estimate from .noise, since ngspice's devices are
 silent in a transient.
 
-The wide-range mode has three open rows. The eye at 1 mA peak closes at
-ss_125C_1v62 (-4.9%), where both levels clip. The repair of the gain loop's
-offset slowed its start, so at every corner the 2 mA light no longer settles
-within the 3.4 us of the eyewide bench. The bandwidth at slow transistors with
-low resistors and capacitors falls to 336 MHz in some mismatch samples. The
-design notes record the attempts, and the project's pending list holds the
-rows.
+The wide-range mode has one open row. The eye at 1 mA peak closes at
+ss_125C_1v62 (-17.0%), where both levels clip and the input cannot return
+within a bit; it opens by 53.0% or more at the four other corners. The gain
+loop's time constant is 2.2 to 9.1 us at 150 uA, just above its threshold,
+and 0.16 us at 2 mA at ff_n40C_1v98, outside the 0.2 to 0.6 us that the
+plan asks (tundra-rx architecture, "Wide-range mode: the gain loop").
+The design notes record the attempts, and the project's pending list holds
+the row.

@@ -264,11 +264,16 @@ on the extracted core.
    to take the 1s, and 1 uA at 100 uA of dc light already.
 3. Doubling the weight of the input's rise in the sensed error, which moves
    the regulated level up, gave -8%, and a slower integrator (14 pF) -7.5%.
-4. The design as built gives -4.8% on the extracted core (eyewide bench).
+4. The design as it then stood gave -4.8% on the extracted core (eyewide
+   bench), and the eye opened by 63% or more at 1 mA at the four other
+   corners, and by 67% or more at 2 mA everywhere, where the stronger light
+   slews the input back faster.
 
-The eye opens by 63% or more at 1 mA at the four other corners, and by 67%
-or more at 2 mA everywhere, where the stronger light slews the input back
-faster. A real fix needs either a lower regulated level at ss_125C_1v62, which
+The later repairs of the gain loop (its offset, its start and the dark-level
+copy) and R_LS at 1.8 um moved the loop's threshold up, so the stage
+compresses further before the loop acts: the clean-clone run of commit
+eee3f1e gives -17.0% at ss_125C_1v62, 53.0% or more at the four other
+corners, and 56.8% or more at 2 mA. A real fix needs either a lower regulated level at ss_125C_1v62, which
 the dc row forbids because the threshold must stay above 110 uA, or gain
 reduction that shrinks the swing of a 1, as the plan's section on the gain
 loop describes with its damping cost. The row stands in the pending list.

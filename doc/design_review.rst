@@ -209,8 +209,9 @@ Wide-range review
      - The gain loop removes the average photocurrent at the input above
        140 uA, so the level-shift resistor carries none of it.
      - The dcwide bench at every corner with 5 samples (overload_rise,
-       overload_pd_bias) and the eyewide bench at 200 uA, 1 mA and 2 mA
-       (eye_200u, eye_1m, eye_2m).
+       overload_pd_bias), the eyewide bench at 200 uA, 1 mA and 2 mA
+       (eye_200u, eye_1m, eye_2m), and the settlewide and startwide benches
+       (gain_settle, startup_light).
    * - 19
      - Each replica draws about 117 uA in normal mode.
      - moderate
@@ -272,25 +273,26 @@ Wide-range review
      - A bigger follower sink cannot carry the photocurrent past R_LS.
      - serious
      - The average leaves through an input sink before Rf. Only the swing
-       crosses R_LS, which is also shortened to 150 Ohm.
+       crosses R_LS, which is also shortened from 2.3 um to 1.8 um.
      - The dcwide bench.
    * - 27
      - A fixed time constant spreads 5 to 8 times between onset and 2 mA.
      - serious
      - The sink follows the integrator in square law, so the loop gain still
        grows with light, and the capacitor is sized for 0.2 us at 2 mA. The
-       time constant is 0.2 to 0.35 us at 500 uA and 2 mA and 1.2 to 1.8 us
-       at 150 uA, just above the threshold, where it is not met. A floor on
-       the integrator removes the drive's dead band, so the loop settled
-       within 2.4 us, until the repair of its offset slowed the start at
-       ss_125C_1v62, where the settling row is now pending.
+       time constant is 0.22 to 0.37 us at 500 uA and 0.16 to 0.37 us at
+       2 mA, and 2.2 to 9.1 us at 150 uA, just above the threshold, where it
+       is not met, nor at 2 mA at ff_n40C_1v98. The integrator's tails carry
+       4 uA each, so it slews across the slow region, and the 2 mA light
+       settles within 2.54 us from dark and 2.51 us from a supply ramp at
+       every corner (clean-clone run of commit eee3f1e).
      - The gainloop bench at every corner (tau_us and pm_deg at 150 uA,
        500 uA and 2 mA) and the gain_settle row.
    * - 28
      - Cutting A0 costs a 3 to 6 mA shunt, a dark replica about 0.75 mW, and
        the photocurrent's own power was left out.
      - serious
-     - No gain reduction is used. The gain loop draws about 35 uA in the dark,
+     - No gain reduction is used. The gain loop draws about 38 uA in the dark,
        and the dcwide bench reports the power in the dark and at 2 mA without
        the photocurrent.
      - The power row and the dcwide bench (power_dark_mw, power_2m_mw).

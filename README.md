@@ -35,31 +35,30 @@ of its dark level, and integrates the error on 13 pF.
 ## Results
 
 Every figure below comes from `signoff run signoff/tundra.toml` inside
-`.ci/run` on a clean clone (the run of 2026-12-23 on commit e4dfa6f, 5
-mismatch samples at each corner and 30 for the DAC). That commit's eyewide
-post voided the eyes together with the settling, which no longer settles, so
-its eye figures below are the post's own output read from the same run's
-folders. The post now keeps the eyes (this commit), which no full CI run has
-yet checked. The core (tia_core) is simulated from its drawn layout with its
-extracted wiring capacitance, and the other cells from their schematics.
+`.ci/run` on a clean clone (the run of 2026-12-23 on commit eee3f1e, 5
+mismatch samples at each corner and 30 for the DAC). The core (tia_core) is
+simulated from its drawn layout with its extracted wiring capacitance, and
+the other cells from their schematics. The run ended in SIGNOFF OPEN: every
+row is met except the project's own row eye_1m at ss_125C_1v62, which stands
+in signoff/pending.
 
 | Row | Limit | Worst | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
 | Transimpedance, typical | 65.5 to 66.5 dBohm | 66.19 | tt_027C_1v80 | ac | extracted core | met |
 | Transimpedance, every corner | 64 to 68 dBohm | 67.70 (least 64.70) | ss_125C_1v62 sample 1 (ff_n40C_1v98 sample 5) | ac | extracted core | met |
-| Bandwidth | at least 350 MHz | 377.2 | ss_125C_1v62 sample 2 | ac | extracted core | met |
-| Peaking | at most 1.5 dB | 0.45 | ff_n40C_1v98 sample 1 | ac | extracted core | met |
-| Phase margin, core | at least 50 deg | 66.3 | ff_n40C_1v98 sample 1 | loop | extracted core | met |
-| Phase margin, replicas | at least 50 deg | 64.5 | ff_n40C_1v98 sample 2 | loop | schematic | met |
-| Input noise to 350 MHz | at most 200 nA rms | 118.1 | ff_125C_1v98 sample 5 | noise | extracted core | met |
-| DC transfer, 0 to 100 uA | at most 2% of full scale | 1.05 | ff_125C_1v98 sample 3 | dc | extracted core | met |
+| Bandwidth | at least 350 MHz | 381.3 | ss_125C_1v62 sample 2 | ac | extracted core | met |
+| Peaking | at most 1.5 dB | 0.50 | ff_n40C_1v98 sample 1 | ac | extracted core | met |
+| Phase margin, core | at least 50 deg | 66.1 | ff_n40C_1v98 sample 1 | loop | extracted core | met |
+| Phase margin, replicas | at least 50 deg | 64.3 | ff_n40C_1v98 sample 2 | loop | schematic | met |
+| Input noise to 350 MHz | at most 200 nA rms | 117.7 | ff_125C_1v98 sample 5 | noise | extracted core | met |
+| DC transfer, 0 to 100 uA | at most 2% of full scale | 1.23 | ff_125C_1v98 sample 3 | dc | extracted core | met |
 | Test DAC code error | at most 5% | 4.08 | ff_n40C_1v98 sample 30 | dac | extracted core | met |
-| Power | at most 12 mW at tt | 7.84 | tt_027C_1v80 | power | extracted core | met |
+| Power | at most 12 mW at tt | 7.85 | tt_027C_1v80 | power | extracted core | met |
 | Self-test, typical | pass | pass | tt_027C_1v80 | selftest | extracted core | met |
 | Self-test, every corner | pass | pass in all 25 runs | every corner | selftest | extracted core | met |
-| Recovery after 1 mA (stretch) | at most 5 ns | 7.18 | ss_125C_1v62 | recovery | extracted core | missed, printed |
-| Model bandwidth against the transistors | at most 10% | 0.70 | tt_027C_1v80 | model | model fitted to the extracted core | met |
-| Eye at 500 Mb/s, PRBS7, 10 uApp (stretch) | at least 70% | 88.69 | ff_125C_1v98 | model | model | met |
+| Recovery after 1 mA (stretch) | at most 5 ns | 7.28 | ss_125C_1v62 | recovery | extracted core | missed, printed |
+| Model bandwidth against the transistors | at most 10% | 0.62 | ff_125C_1v98 | model | model fitted to the extracted core | met |
+| Eye at 500 Mb/s, PRBS7, 10 uApp (stretch) | at least 70% | 88.58 | ff_125C_1v98 | model | model | met |
 | Sequencer bench, failed checks | 0 | 0 of 56 | typical model | logic | model and RTL | met |
 | Sequencer bench, checks | at least 4 | 56 | typical model | logic | model and RTL | met |
 | Outputs unknown after reset | 0 | 0 | Icarus | logic | RTL | met |
@@ -68,66 +67,55 @@ extracted wiring capacitance, and the other cells from their schematics.
 | Setup slack, slow / fast | at least 0 ns | 13.40 / 15.12 | ss_n40C_1v60 / ff_n40C_1v95 | flow | routed sequencer | met |
 | Hold slack, slow / fast | at least 0 ns | 0.559 / 0.157 | ss_n40C_1v60 / ff_n40C_1v95 | flow | routed sequencer | met |
 
-signoff/tia_core.toml ended in SIGNOFF PASS, lock included. The tundra run
-ended in SIGNOFF FAIL: the eye rows had no value because the post failed on
-the settling, which this commit mends, and bandwidth_rclow, eye_1m,
-gain_settle and startup_light missed and stand in signoff/pending. Its four
-faults were caught (429 s).
+signoff/tia_core.toml ended in SIGNOFF PASS, lock included, and the tundra
+run's four faults were caught (277 s).
 The model bench and its rows run at every corner, since their rows name no
 corner, and the model is fitted to the transistors of each corner in turn.
 
-The project adds three rows of its own to the configuration. The crossing of
+The project adds rows of its own to the configuration. The crossing of
 slow transistors with low resistors and capacitors once missed the
-transimpedance and bandwidth rows, so it stays a corner with both rows, and the
-power bench shows the start-up at every corner.
+transimpedance and bandwidth rows, so it stays a corner with both rows; the
+power bench shows the start-up at every corner; and the wide-range rows hold
+the gain loop at every corner.
 
 | Own row | Limit | Worst | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| Transimpedance, ss_n40C_1v62_rclow | 64 to 68 dBohm | 64.07 | ss_n40C_1v62_rclow sample 5 | ac | extracted core | met |
-| Bandwidth, ss_n40C_1v62_rclow | at least 350 MHz | 341.8 | ss_n40C_1v62_rclow sample 2 | ac | extracted core | missed, pending |
-| Start-up, every corner | at most 5 mV from the operating point | 0.09 | ff_125C_1v98 | power | extracted core | met |
-| Rise of the dc transfer to 2 mA, 5 samples | at most 5 mV | 0 | every corner | dcwide | extracted core | met |
+| Transimpedance, ss_n40C_1v62_rclow | 64 to 68 dBohm | 64.10 | ss_n40C_1v62_rclow sample 5 | ac | extracted core | met |
+| Bandwidth, ss_n40C_1v62_rclow | at least 350 MHz | 361.3 | ss_n40C_1v62_rclow sample 2 | ac | extracted core | met |
+| Start-up, every corner | at most 5 mV from the operating point | 0.55 | ff_125C_1v98 | power | extracted core | met |
+| Rise of the dc transfer to 2 mA, 5 samples | at most 5 mV | 0 in all 25 runs | every corner | dcwide | extracted core | met |
 | Photodiode bias to 2 mA, 5 samples | at least 0.3 V | 0.82 | ss_n40C_1v62 sample 2 | dcwide | extracted core | met |
-| Eye at 200 uA peak | at least 50% | 87.7 | ss_125C_1v62 | eyewide | extracted core | met |
-| Eye at 1 mA peak | at least 50% | -0.7 | ss_125C_1v62 | eyewide | extracted core | missed, pending |
-| Eye at 2 mA peak | at least 50% | 62.8 | ff_n40C_1v98 | eyewide | extracted core | met |
-| Settling under 2 mA from dark | at most 3 us | not settled within 3.4 us | every corner | eyewide | extracted core | missed, pending (2.41 us before the offset repair) |
-| Start-up under 2 mA of light | at most 3 us | not settled within 3 us | every corner | eyewide | extracted core | missed, pending (2.36 us before the offset repair) |
+| Eye at 200 uA peak | at least 50% | 85.9 | ss_125C_1v62 | eyewide | extracted core | met |
+| Eye at 1 mA peak | at least 50% | -17.0 (53.0 at ss_n40C_1v62, the least elsewhere) | ss_125C_1v62 | eyewide | extracted core | missed, pending |
+| Eye at 2 mA peak | at least 50% | 56.8 | ff_n40C_1v98 | eyewide | extracted core | met |
+| Settling under 2 mA from dark | at most 3 us | 2.54 | ss_125C_1v62 | settlewide | extracted core | met |
+| Start-up under 2 mA of light | at most 3 us | 2.51 | ss_125C_1v62 | startwide | extracted core | met |
 | Test path current in normal mode | at most 1 uA | 0.59 | ff_125C_1v98 | idle | extracted core | met |
 
-After the offset repair, the clean-clone run of commit e4dfa6f found the
-2 mA swing still moving at the end of the eyewide bench's 3.4 us record at
-every corner, and its eyes then read 87.7% at least at 200 uA, 62.8% at
-least at 2 mA, and -0.7% at 1 mA at ss_125C_1v62 (60.3% at least elsewhere).
-That run's post voided the eyes with the settling, so the post now leaves out
-only the settling figure of a record that never settles. The gain loop's time constant (gainloop bench, before
-the repair, every corner without mismatch) is 1.2 to 1.8 us at 150 uA,
-0.21 to 0.34 us at 500 uA and 0.15 to 0.34 us at 2 mA, with 70 to 92 degrees
-of phase margin; 150 uA lies just above the threshold, where the loop gain is
-low. After the repair the same bench at tt_027C_1v80 (`signoff sim`, extracted
-core) gives 2.20, 0.38 and 0.28 us, a slower loop, which is why the settling
-rows now miss.
+The gain loop's time constant (gainloop bench in `make wide-figures`, same CI
+run, every corner without mismatch) is 0.22 to 0.37 us at 500 uA and 0.16 to
+0.37 us at 2 mA, with 69 to 77 degrees of phase margin. At 150 uA, just above
+the threshold, the sink has barely begun to conduct and the time constant is
+2.2 to 9.1 us, outside the 0.2 to 0.6 us that the plan asks at every gain (tundra-rx
+architecture, "Wide-range mode: the gain loop"),
+as is 0.16 us at 2 mA at ff_n40C_1v98. The 2 mA light still settles within
+2.54 us from dark, because the integrator slews across that region.
 
 The drawn core passes its own configuration (`signoff run
 signoff/tia_core.toml`, SIGNOFF PASS in the same CI run): zero DRC errors, an
-LVS match of its 11 devices and 10 ports, and at least 387.6 MHz in the core
-bench (ss_125C_1v62 sample 3, `signoff run signoff/tia_core.toml` on the
-layout worktree before the merge).
+LVS match of its 11 devices and 10 ports, and at least 389.3 MHz in the core
+bench (ss_125C_1v62 sample 3).
 
-At tt_027C_1v80 without mismatch the receiver gives 66.19 dBohm, 502 MHz,
-0.28 dB of peaking and a phase margin of 72.8 degrees (extracted core,
-`signoff sim` of the ac and loop benches). The operating-point check
-(`make headroom`) now reads the extracted core, finding one finger of each
-device by its terminal nets, and fails when a device or value is missing. On
-the schematic before the merge it gave the PMOS load 86 mV above V_dsat at
-ss_n40C_1v62, the least margin, against 118 mV before the level shift was
-shortened. The crossings (`make crossings`, outside CI) were not rerun with
-the gain loop, so doc/crossings.rst records the design before it.
+The operating-point check (`make headroom`, in the same CI run) reads the
+extracted core, finding one finger of each device by its terminal nets, and
+fails when a device or value is missing. Its least margin is the PMOS load's,
+90.9 mV above V_dsat at ss_n40C_1v62, against the stack budget of 50 mV.
+The crossings (`make crossings`, outside CI) were not rerun with the gain
+loop, so doc/crossings.rst records the design before it.
 
 Anything not met or not built stands in
-[signoff/pending](signoff/pending), which CI prints: the rows eye_1m,
-bandwidth_rclow, gain_settle and startup_light, the analog blocks not yet
-drawn, and a comment on the recovery stretch row.
+[signoff/pending](signoff/pending), which CI prints: the row eye_1m, the
+analog blocks not yet drawn, and a comment on the recovery stretch row.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide to
 the IP, with its ports, operating conditions, main curves, the self-test's
@@ -146,12 +134,12 @@ runs the model for its bandwidth, its eye and its noise.
 
 | Corner | Transistor bandwidth | Model bandwidth | Error | Eye | Input noise, transistors / model |
 |---|---|---|---|---|---|
-| tt_027C_1v80 | 512.7 MHz | 515.0 MHz | 0.46% | 90.3% | 97.4 / 106.1 nA |
-| ss_n40C_1v62 | 432.1 MHz | 429.7 MHz | 0.56% | 92.1% | 85.3 / 91.4 nA |
-| ss_125C_1v62 | 398.7 MHz | 398.5 MHz | 0.06% | 89.6% | 110.9 / 118.3 nA |
-| ff_n40C_1v98 | 623.6 MHz | 620.9 MHz | 0.44% | 89.4% | 90.0 / 99.4 nA |
-| ff_125C_1v98 | 461.0 MHz | 463.8 MHz | 0.60% | 88.9% | 116.7 / 127.7 nA |
-| ss_n40C_1v62_rclow | 433.2 MHz | 428.3 MHz | 1.14% | 91.4% | 90.6 / 98.1 nA |
+| tt_027C_1v80 | 508.0 MHz | 511.1 MHz | 0.61% | 90.2% | 97.4 / 105.9 nA |
+| ss_n40C_1v62 | 410.1 MHz | 408.2 MHz | 0.46% | 92.3% | 83.9 / 89.4 nA |
+| ss_125C_1v62 | 388.8 MHz | 388.7 MHz | 0.01% | 89.6% | 111.0 / 117.8 nA |
+| ff_n40C_1v98 | 627.6 MHz | 624.8 MHz | 0.45% | 89.3% | 89.7 / 99.1 nA |
+| ff_125C_1v98 | 461.4 MHz | 464.3 MHz | 0.62% | 88.6% | 116.9 / 127.8 nA |
+| ss_n40C_1v62_rclow | 394.6 MHz | 392.7 MHz | 0.48% | 91.0% | 87.9 / 94.6 nA |
 
 The figures above come from the same signoff run, one run a corner without
 mismatch. The transistor figures are from the extracted core, and the noise
@@ -167,16 +155,16 @@ CI.
 | Fault | Configuration | Fails | Figure under the fault |
 |---|---|---|---|
 | Rf at half its length in schematic and layout | tundra | zt_typical | 61.17 dBohm at tt_027C_1v80 |
-| R_L at half its length in schematic and layout | tundra | bandwidth | 309.2 MHz at ss_125C_1v62 sample 1, 9 of 25 runs below 350 MHz |
+| R_L at half its length in schematic and layout | tundra | bandwidth | 298.7 MHz at ss_125C_1v62 sample 2, 10 of 25 runs below 350 MHz |
 | the sequencer judges only three of the four decisions | tundra | logic_bench | 2 failed checks (gain 30% low, above_lo stuck at 1) |
 | the follower without its deep n-well | tia_core | lvs | LVS mismatch |
-| the gain loop's mirror diode with four fingers | tundra | overload_rise | the sink runs out of range near 0.5 mA and the output folds back (170 mV of rise at tt_027C_1v80) |
+| the gain loop's mirror diode with four fingers | tundra | overload_rise | the sink runs out of range and the output folds back: 72.7 to 290.8 mV of rise, all 25 runs over 5 mV |
 
 The R_L fault halves the loop gain, and the model follows it. `make
 fault-model` runs the model bench on a copy with the fault at tt_027C_1v80,
 where the transistors give 445.5 MHz and the model 444.1 MHz, against
-512.7 MHz and 515.0 MHz for the clean design (the run of 2026-12-22 on this
-commit's sources).
+512.7 MHz and 515.0 MHz for the clean design (the run of 2026-12-22, on
+the sources before the gain loop).
 
 ## Peaking inductor
 
@@ -262,7 +250,7 @@ run ends in SIGNOFF OPEN.
 | `make datasheet-plots` | draws doc/plots/ from the last `signoff run signoff/tundra.toml` |
 | `make headroom` | the operating-point report of the extracted core at every corner, which fails below 50 mV above V_dsat or when a device or value is missing |
 | `make wide-figures` | prints the supply rejection, the gain loop's loop gain and the window's thresholds at every corner |
-| `make stimuli` | writes the PRBS7 light of the eyewide bench into build/stimuli/ |
+| `make stimuli` | writes the PRBS7 light of the eyewide, settlewide and startwide benches into build/stimuli/ |
 | `make layout` | draws the core into build/layout/tia_core.gds |
 | `make layout-picture` | draws doc/tia_core_layout.png from the layout |
 | `make crossings` | runs the benches at the eight crossings, outside CI, and writes doc/crossings_table.rst |
@@ -272,17 +260,22 @@ CI runs `.ci/run`, which installs its packages and calls `make test`.
 
 ## Run times
 
-The clean-clone `.ci/run` runs take far longer than the 30 minutes aimed
-at. On commit 3d35f2a the spec check of signoff/tundra.toml took 2221 s and
-its four faults 1846 s on 8 cores, while other simulations shared the
-machine. On commit e4dfa6f, with dcwide in 50 uA steps, the spec check took
-2158 s and the faults 429 s, and the whole `.ci/run` about 46 minutes up to
-the failed signoff step. The eyewide bench (three eyes and two runs of 3 to 3.4 us of
-PRBS7 light on the extracted core) is the longest single run, about 7 to
-9 minutes a corner, and the gain-loop fault took 29 minutes because dcwide
-converges slowly once the loop runs out of range. dcwide now steps 50 uA
-instead of 10 uA to cut that. The per-bench table of the earlier release is
-no longer true and is left out until a run measures it again.
+The clean-clone `.ci/run` of commit eee3f1e took 1452 s on 8 cores with
+nothing else on the machine: the spec check of signoff/tundra.toml 1106 s,
+its four faults 277 s, and the build, the tests and signoff/tia_core.toml the
+rest. The headroom check and the wide-range figures run beside signoff run
+(`make test`). Summed over the spec check's runs (read from the run
+folders' file times), the DAC's 150 runs take the most time (1459 s), then
+the selftest (1113 s) and dcwide (1089 s) benches; the longest single runs
+are the settlewide bench's 3.4 us of 2 mA light (156 s) and the model's at
+each corner (150 s, its dc sweep needs gmin stepping once the gain loop
+acts).
+Three changes brought the whole run down from about 46 minutes (commit
+e4dfa6f): the eyes, the settling and the start-up run as three benches that
+share the cores instead of one deck of nine minutes a corner at the end of
+the run; the long decks use the KLU solver; and the model's dc sweep takes
+10 uA steps. The gain-loop fault reruns dcwide's 25 runs and takes most of
+the faults' time.
 
 ## Layout of the repository
 
