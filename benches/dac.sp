@@ -24,8 +24,8 @@ xrx in out iref code3 code2 code1 code0 test_en cmp_strobe above_hi above_lo vdd
 cload out 0 0.2p
 .csparam supply = {vdd}
 
-* the KLU solver runs this deck faster than the default one, to the same
-* figures within 0.2%
+* KLU solver, for speed (compared with the default one in the README, Run
+* times)
 .option klu
 
 .control

@@ -20,8 +20,8 @@ vcode code 0 0
 xrx in out iref code code code code test_en cmp_strobe above_hi above_lo vdd 0 tundra_rx
 cload out 0 0.2p
 
-* the KLU solver runs this deck faster than the default one, to the same
-* figures within 0.2%
+* KLU solver, for speed (compared with the default one in the README, Run
+* times)
 .option klu
 
 .control

@@ -7,8 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from loop import probe_gain, run_deck, write_probed  # noqa: E402
-from measure import loop_margin  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, loop_margin  # noqa: E402
 
 # dc photocurrents at which the loop is opened, and their figure suffixes
 LEVELS = [("150u", "150u"), ("500u", "500u"), ("2m", "2m")]

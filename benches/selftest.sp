@@ -45,8 +45,8 @@ cload out 0 0.2p
 cabove_hi above_hi 0 5f
 cabove_lo above_lo 0 5f
 
-* the KLU solver runs this deck faster than the default one, to the same
-* figures within 0.2%
+* KLU solver, for speed (compared with the default one in the README, Run
+* times)
 .option klu
 
 .control

@@ -6,10 +6,6 @@
 .param supply_from=0 ipeak=2m idle=0 start=0
 .include lib/wide_light.spice
 
-* the KLU solver runs this deck faster than the default one, to the same
-* figures within 0.2%
-.option klu
-
 .control
 set num_threads=1
 save v(out) i(vlight) v(source)

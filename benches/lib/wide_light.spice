@@ -21,3 +21,7 @@ vstrobe cmp_strobe 0 0
 vcode code 0 0
 xrx in out iref code code code code test_en cmp_strobe above_hi above_lo vdd 0 tundra_rx
 cload out 0 0.2p
+
+* KLU solver for the three decks, for speed (compared with the default one
+* in the README, Run times)
+.option klu

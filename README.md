@@ -274,7 +274,12 @@ Three changes brought the whole run down from about 46 minutes (commit
 e4dfa6f): the eyes, the settling and the start-up run as three benches that
 share the cores instead of one deck of nine minutes a corner at the end of
 the run; the long decks use the KLU solver; and the model's dc sweep takes
-10 uA steps. The gain-loop fault reruns dcwide's 25 runs and takes most of
+10 uA steps. KLU was compared with the default solver once, at tt_027C_1v80
+on one run each: dcwide took 39 s against 63 s with the same figures but
+the power at 2 mA (8.272 against 8.284 mW), the DAC and self-test decks
+printed the same figures in 13 s against 15 s and 57 s against 77 s, and a
+settling run of the schematic core gave the same swing in 3.9 against
+4.7 minutes. The eye runs were not compared. The gain-loop fault reruns dcwide's 25 runs and takes most of
 the faults' time.
 
 ## Layout of the repository
