@@ -29,16 +29,21 @@ build/netlist/%.spice: cells/%.sch | check-tools
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or has no subcircuit" >&2; exit 1; }
 
-# draw the core layout
-# Magic runs every time, because it takes a second and a stale GDS would hide a
-# broken script.
+# draw every drawn block
+# Each script in layout/ but the shared procedures draws one block in its own
+# Magic run. Magic runs every time, because it takes seconds and a stale GDS
+# would hide a broken script.
+LAYOUTS := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+
 layout: | check-tools
 	@mkdir -p build/layout
-	@rm -f build/layout/tia_core.gds
-	@echo "drawing tia_core"
-	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tia_core.tcl </dev/null >build/layout/tia_core.log 2>&1 || { tail -n 20 build/layout/tia_core.log >&2; exit 1; }
-	@test -s build/layout/tia_core.gds || { tail -n 20 build/layout/tia_core.log >&2; echo "magic wrote no build/layout/tia_core.gds" >&2; exit 1; }
-	@grep '^tia_core:' build/layout/tia_core.log
+	@for cell in $(LAYOUTS); do \
+	  rm -f build/layout/$$cell.gds; \
+	  echo "drawing $$cell"; \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$cell.tcl </dev/null >build/layout/$$cell.log 2>&1 || { tail -n 20 build/layout/$$cell.log >&2; exit 1; }; \
+	  test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log >&2; echo "magic wrote no build/layout/$$cell.gds" >&2; exit 1; }; \
+	  grep "^$$cell:" build/layout/$$cell.log; \
+	done
 
 # draw the committed picture of the layout
 layout-picture: layout

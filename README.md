@@ -252,7 +252,7 @@ run ends in SIGNOFF OPEN.
 | `make wide-figures` | prints the supply rejection, the gain loop's loop gain and the window's thresholds at every corner |
 | `make stimuli` | writes the PRBS7 light of the eyewide, settlewide and startwide benches into build/stimuli/ |
 | `make layout` | draws the core into build/layout/tia_core.gds |
-| `make layout-picture` | draws doc/tia_core_layout.png from the layout |
+| `make layout-picture` | draws doc/CELL_layout.png for each drawn block |
 | `make crossings` | runs the benches at the eight crossings, outside CI, and writes doc/crossings_table.rst |
 | `signoff sim signoff/tundra.toml BENCH --corner CORNER` | one bench at one corner, while you work |
 
