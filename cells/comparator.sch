@@ -85,20 +85,20 @@ C {devices/lab_pin.sym} 420 170 0 0 {name=l33 lab=tail}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l34 lab=clk}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 L=0.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 L=1 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {3 um2 each gives 2.7 mV pair sigma, W/L 12 raises gm/I} 340 40 0 0 0.2 0.2 {}
+T {16 um2 each for 1.2 mV of pair sigma, W/L 16 keeps gm/I} 340 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l37 lab=fn}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l38 lab=inp}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M2 L=0.5 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M2 L=1 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {3 um2 each gives 2.7 mV pair sigma, W/L 12 raises gm/I} 540 40 0 0 0.2 0.2 {}
+T {16 um2 each for 1.2 mV of pair sigma, W/L 16 keeps gm/I} 540 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l41 lab=fp}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l42 lab=inn}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l43 lab=tail}
