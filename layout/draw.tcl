@@ -171,3 +171,178 @@ proc isolate {name margin} {
         [um [expr {$g($name,x) + $dx}]] [um [expr {$g($name,y) + $dy}]]
     sky130::deep_nwell_draw
 }
+
+# drop a metal 1 to metal 2 via with landing pads
+# The pads reach 0.085 um past the cut above, below and to the right, and
+# stay 0.29 um wide, so that two strips 0.44 um apart can both have one.
+proc via1pad {x y1 y2} {
+    rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.16}] [expr {$y2 + 0.03}]
+    rect m2 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.16}] [expr {$y2 + 0.03}]
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# tie a guard ring's lower side to the rail under it
+proc ringtie {x1 x2 base} {
+    for {set cx [expr {$x1 + 0.2}]} {$cx < $x2 - 0.37} {set cx [expr {$cx + 0.5}]} {
+        rect mcon $cx $base [expr {$cx + 0.17}] [expr {$base + 0.17}]
+    }
+}
+
+# place and wire a row of small devices
+# Each entry is name, type (n or p), finger width, length, fingers, gate net,
+# the net of each source/drain strip from the left, and the side (L or R) of
+# its gate column. The generator, with gate contacts on top only, puts the
+# diffusion 0.56 um above the guard ring's outer edge, which lies on base, and
+# the gate pads 0.275 um (nfet) or 0.32 um (pfet) above the diffusion. Strips
+# on the row's supply run down into the rail. Every other strip and each gate
+# column gets a via, recorded in stubs(row,net) for the channel above.
+proc row {id base x devices} {
+    global rowtop rowend groups stubs
+    set last ""
+    set top $base
+    set groups($id) {}
+    set ::rowbase($id) $base
+    foreach {name type finger l nf gate strips side} $devices {
+        set pitch [expr {$l + 0.29}]
+        set half [expr {$nf * $pitch / 2.0 + 0.145}]
+        set bbox [expr {$half + ($type eq "n" ? 0.635 : 0.69)}]
+        if {$type ne $last} {
+            set x [expr {$x + 1.5}]
+            lappend groups($id) [list $type [expr {$x - 0.3}] 0]
+        }
+        set last $type
+        if {$side eq "R"} {
+            set x0 [expr {$x + $bbox}]
+            set gatex [expr {$x0 + $half + 0.86}]
+            set x [expr {$gatex + 0.45}]
+        } else {
+            set gatex [expr {$x + 0.3}]
+            set x0 [expr {$gatex + 0.86 + $half}]
+            set x [expr {$x0 + $bbox + 0.45}]
+        }
+        set bottom [expr {$base + 0.56}]
+        set diff [expr {$bottom + $finger}]
+        set y0 [expr {$bottom + $finger / 2.0 + ($type eq "n" ? 0.155 : 0.18)}]
+        set pad [expr {$diff + ($type eq "n" ? 0.275 : 0.32)}]
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_01v8 \
+            w $finger l $l nf $nf topc 1 botc 0]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [um $x0] [um $y0]
+        identify $name
+        lset groups($id) end 2 [expr {$x + 0.05}]
+        set top [expr {max($top, $pad + 0.115)}]
+
+        # tie the ring and wire the strips
+        set supply [expr {$type eq "n" ? "vss" : "vdd"}]
+        ringtie [expr {$x0 - $half - 0.51}] [expr {$x0 + $half + 0.51}] $base
+        for {set k 0} {$k <= $nf} {incr k} {
+            set sx [expr {$x0 - $nf * $pitch / 2.0 + $k * $pitch}]
+            set net [lindex $strips $k]
+            if {$net eq $supply} {
+                rect m1 [expr {$sx - 0.115}] [expr {$base + 0.1}] [expr {$sx + 0.115}] [expr {$bottom + 0.1}]
+            } else {
+                via1pad $sx [expr {$diff - 0.3}] [expr {$diff - 0.04}]
+                lappend stubs($id,$net) [list $sx [expr {$diff - 0.3}]]
+            }
+        }
+
+        # join the gate pads out to the gate column
+        set padhalf [expr {max(0.145, $l / 2.0 - 0.02)}]
+        set first [expr {$x0 - $nf * $pitch / 2.0 + 0.5 * $pitch - $padhalf}]
+        set end [expr {$x0 + $nf * $pitch / 2.0 - 0.5 * $pitch + $padhalf}]
+        rect m1 [expr {min($first, $gatex - 0.15)}] [expr {$pad - 0.115}] [expr {max($end, $gatex + 0.15)}] [expr {$pad + 0.115}]
+        if {$gate eq $supply} {
+            rect m1 [expr {$gatex - 0.15}] [expr {$base + 0.1}] [expr {$gatex + 0.15}] [expr {$pad + 0.115}]
+        } else {
+            via1pad $gatex [expr {$pad - 0.13}] [expr {$pad + 0.13}]
+            lappend stubs($id,$gate) [list $gatex [expr {$pad - 0.13}]]
+        }
+    }
+    set rowtop($id) $top
+    set rowend($id) $x
+}
+
+# draw a row's n-wells and rails
+# A rail covers its group's guard rings and reaches down to y = low (vss) or
+# y = high (vdd), with a line of vias onto a bus there unless vias is 0.
+proc rails {id low high {vias 1}} {
+    global groups rowtop
+    foreach group $groups($id) {
+        lassign $group type left end
+        if {$type eq "p"} {
+            rect nwell $left [expr {$::rowbase($id) - 0.18}] $end [expr {$rowtop($id) + 0.75}]
+            set bottom $high
+        } else {
+            set bottom $low
+        }
+        rect m1 $left $bottom $end [expr {$::rowbase($id) + 0.23}]
+        if {!$vias} {
+            continue
+        }
+        for {set vx [expr {$left + 0.2}]} {$vx < $end - 0.4} {set vx [expr {$vx + 1.0}]} {
+            rect via1 $vx [expr {$bottom + 0.1}] [expr {$vx + 0.26}] [expr {$bottom + 0.36}]
+        }
+    }
+}
+
+# run a row's stubs up to one metal 3 track per net
+# Tracks are 0.9 um apart from y = base, in the order given. A vss or vdd
+# entry is a shield, drawn later by tracks. Both nets of each pair get the
+# same extent, so that they see the same wiring.
+proc channel {id base nets {pairs {}}} {
+    global stubs track
+    set index 0
+    set track($id,rows) {}
+    foreach net $nets {
+        set ty [expr {$base + 0.45 + $index * 0.9}]
+        lappend track($id,rows) [list $net $ty]
+        incr index
+        if {$net eq "vss" || $net eq "vdd"} {
+            continue
+        }
+        set track($id,$net) $ty
+        set xs {}
+        foreach stub $stubs($id,$net) {
+            lassign $stub sx sy
+            rect m2 [expr {$sx - 0.13}] $sy [expr {$sx + 0.16}] [expr {$ty + 0.24}]
+            rect via2 [expr {$sx - 0.125}] [expr {$ty - 0.14}] [expr {$sx + 0.155}] [expr {$ty + 0.14}]
+            lappend xs $sx
+        }
+        set track($id,$net,left) [expr {[tcl::mathfunc::min {*}$xs] - 0.21}]
+        set track($id,$net,right) [expr {max([tcl::mathfunc::max {*}$xs] + 0.21, $track($id,$net,left) + 0.8)}]
+    }
+    set track($id,top) [expr {$base + 0.45 + $index * 0.9}]
+    foreach {a b} $pairs {
+        set left [expr {min($track($id,$a,left), $track($id,$b,left))}]
+        set right [expr {max($track($id,$a,right), $track($id,$b,right))}]
+        foreach net [list $a $b] {
+            set track($id,$net,left) $left
+            set track($id,$net,right) $right
+        }
+    }
+}
+
+# draw a channel's tracks
+# Shields run from x1 to x2, with a via onto the metal 2 drop at x1.
+proc tracks {id x1 x2} {
+    global track
+    foreach row $track($id,rows) {
+        lassign $row net ty
+        if {$net eq "vss" || $net eq "vdd"} {
+            rect m3 [expr {$x1 - 0.21}] [expr {$ty - 0.21}] $x2 [expr {$ty + 0.21}]
+            rect via2 [expr {$x1 - 0.14}] [expr {$ty - 0.14}] [expr {$x1 + 0.14}] [expr {$ty + 0.14}]
+        } else {
+            rect m3 $track($id,$net,left) [expr {$ty - 0.21}] $track($id,$net,right) [expr {$ty + 0.21}]
+        }
+    }
+}
+
+# extend a track to x and drop a metal 3 to metal 4 via there
+proc link {id net x} {
+    global track
+    set ty $track($id,$net)
+    set track($id,$net,left) [expr {min($track($id,$net,left), $x - 0.3)}]
+    set track($id,$net,right) [expr {max($track($id,$net,right), $x + 0.3)}]
+    rect via3 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}]
+    rect m4 [expr {$x - 0.2}] [expr {$ty - 0.25}] [expr {$x + 0.2}] [expr {$ty + 0.25}]
+}
