@@ -4,7 +4,7 @@ Design notes
 Each note records a design failure met while building the receiver, with its
 cause and its fix. Figures come from the schematic benches through
 ``signoff sim`` at the corner named, without mismatch unless a sample count is
-given, and from the extracted core only where a note says so.
+given, and from extracted layout only where a note says so.
 
 Peaking of 2.4 dB at typical
 ----------------------------
@@ -421,3 +421,35 @@ shorter R_LS they sit between 3.28 and 3.43 and between 11.08 and 11.59 units
 at the five corners without mismatch (make wide-figures). Mismatch of the
 1/8-scale replica, mostly its level-shift source, still spreads them by about
 0.35 unit sigma, which the drawn replica's locked row will judge.
+
+Comparator misses at 10 mV
+--------------------------
+
+With an input pair of 3 um2 a device, the comparator bench made one or two
+wrong decisions at 10 mV of input difference in 30 samples at every corner but
+ff_n40C_1v98 (schematic). The pair's mismatch was the largest term. Each
+device of the pair is now 16 um2 (16 um by 1 um, four fingers), which keeps
+W/L and so the pair's gm/I, and the bench makes no wrong decision in 30
+samples at any corner. The receiver's self-test still passes at
+ff_n40C_1v98 in 5 samples, with a least margin of 31.5 mV, and the bandwidth
+at ss_125C_1v62 reads 380.2 MHz (schematic, no mismatch), since the pair's
+gate is off while the strobe is low.
+
+Offset of the first drawn comparator
+------------------------------------
+
+The first comparator layout put the devices of each pair next to each other
+with every gate column on its right, and ran the nets of both sides on
+neighbouring tracks of unequal length. The extracted comparator made 21 wrong
+decisions in 150 samples, all with the positive input 10 mV high. An offset
+search without mismatch found 6.0 mV (tt_027C_1v80) and 6.8 mV
+(ss_n40C_1v62) at a common mode of 1.45 V, against 0.04 mV for the schematic.
+Removing the wiring capacitance of fn and fp from the extracted netlist took
+it to -1.6 mV, and removing that of outp and outn to 3.3 mV, so both pairs of
+nodes were unbalanced (fn 23.7 fF against fp 24.4 fF, with 2.2 and 1.2 fF to
+clkd). Each pair is now drawn as two halves that are mirror images of each
+other, placed ABBA about a centre dummy, with a dummy beside every gate
+column and vss shields between the tracks of different pairs, whose two
+tracks run the same length. The offset is then -0.6 mV (tt_027C_1v80) and
+0.4 mV (ss_n40C_1v62), and the drawn comparator makes no wrong decision in 30
+samples at any corner (signoff run of the comparator configuration).
