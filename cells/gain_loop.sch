@@ -108,21 +108,21 @@ C {devices/lab_pin.sym} -20 640 0 0 {name=l52 lab=rref}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l54 lab=vss}
 T {1/133 of M1: a third above its density, so the copy sits near the dark input, whose drain is lower} 60 675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 360 640 0 0 {name=RA W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 360 610 0 0 {name=l55 lab=ia}
-C {devices/lab_pin.sym} 360 670 0 0 {name=l56 lab=in}
+C {sky130_fd_pr/res_high_po.sym} 360 640 0 0 {name=RA[3:0] W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 360 610 0 0 {name=l55 lab=ia,ra[2:0]}
+C {devices/lab_pin.sym} 360 670 0 0 {name=l56 lab=ra[2:0],in}
 C {devices/lab_pin.sym} 340 640 0 0 {name=l57 lab=vss}
-T {55 kOhm, averages the input} 420 675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 640 0 0 {name=RB W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 610 0 0 {name=l58 lab=ib}
-C {devices/lab_pin.sym} 720 670 0 0 {name=l59 lab=ob}
+T {55 kOhm, averages the input; four bars in series, as drawn} 420 675 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 640 0 0 {name=RB[7:0] W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 610 0 0 {name=l58 lab=ib,rb[6:0]}
+C {devices/lab_pin.sym} 720 670 0 0 {name=l59 lab=rb[6:0],ob}
 C {devices/lab_pin.sym} 700 640 0 0 {name=l60 lab=vss}
-T {110 kOhm, averages the threshold} 780 675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 640 0 0 {name=RR W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1080 610 0 0 {name=l61 lab=ib}
-C {devices/lab_pin.sym} 1080 670 0 0 {name=l62 lab=rref}
+T {110 kOhm, averages the threshold; eight bars in series, as drawn} 780 675 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1080 640 0 0 {name=RR[7:0] W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1080 610 0 0 {name=l61 lab=ib,rr[6:0]}
+C {devices/lab_pin.sym} 1080 670 0 0 {name=l62 lab=rr[6:0],rref}
 C {devices/lab_pin.sym} 1060 640 0 0 {name=l63 lab=vss}
-T {adds the input's rise above its dark level, for a fast start} 1140 675 0 0 0.2 0.2 {}
+T {adds the input's rise above its dark level, for a fast start; eight bars in series, as drawn} 1140 675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CA W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l64 lab=ia}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l65 lab=vss}
@@ -185,11 +185,11 @@ C {devices/lab_pin.sym} 1060 960 0 0 {name=l89 lab=fb}
 C {devices/lab_pin.sym} 1100 990 0 0 {name=l90 lab=da}
 C {devices/lab_pin.sym} 1100 960 0 0 {name=l91 lab=sb}
 T {own n-well, long for gain} 1140 995 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1120 0 0 {name=RSD W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1090 0 0 {name=l92 lab=sb}
-C {devices/lab_pin.sym} 0 1150 0 0 {name=l93 lab=sa}
+C {sky130_fd_pr/res_high_po.sym} 0 1120 0 0 {name=RSD[3:0] W=0.35 L=12.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1090 0 0 {name=l92 lab=sb,rsd[2:0]}
+C {devices/lab_pin.sym} 0 1150 0 0 {name=l93 lab=rsd[2:0],sa}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l94 lab=vss}
-T {45 kOhm keeps the pair linear over 0.3 V of error} 60 1155 0 0 0.2 0.2 {}
+T {45 kOhm keeps the pair linear over 0.3 V of error; four bars in series, as drawn} 60 1155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1120 0 0 {name=MTA L=1.4 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -226,10 +226,10 @@ C {devices/lab_pin.sym} -20 1280 0 0 {name=l108 lab=da}
 C {devices/lab_pin.sym} 20 1310 0 0 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 20 1280 0 0 {name=l110 lab=vss}
 T {long, in strong inversion: its mismatch current over 1/RSD is an input offset} 60 1315 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1280 0 0 {name=CI W=81 L=81 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1280 0 0 {name=CI[8:0] W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 1250 0 0 {name=l111 lab=o1}
 C {devices/lab_pin.sym} 360 1310 0 0 {name=l112 lab=vss}
-T {13 pF integrator, tau near 0.2 us at 2 mA} 420 1315 0 0 0.2 0.2 {}
+T {13 pF integrator, tau near 0.2 us at 2 mA; nine units, since the kit's MIM generator draws at most 30 um a side} 420 1315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1280 0 0 {name=MKS L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
