@@ -4,6 +4,15 @@
 * in 200 ns), ipeak and idle (the light's peak and its level before the
 * pattern, as a share of the peak) and start (the pattern's start).
 
+* leaf cells from their schematics
+* A configuration that supplies a cell drops its copy here, so a drawn block's
+* own configuration simulates the other cells as they are.
+.include ../../build/netlist/tia_core.spice
+.include ../../build/netlist/tia_replica.spice
+.include ../../build/netlist/bias_tree.spice
+.include ../../build/netlist/test_dac.spice
+.include ../../build/netlist/comparator.spice
+
 * supply, flat or ramped from zero, and reference
 vsupply source 0 pwl(0 {supply_from} 200n {vdd})
 rsupply source vdd 1
