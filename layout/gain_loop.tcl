@@ -51,13 +51,22 @@ set output build/layout/gain_loop
 source [file join [file dirname [info script]] draw.tcl]
 
 # Every terminal is a metal 2 line from its device to a metal 3 track of its
-# net, in a channel above the row (up) or below it (down). Each request is kept
-# here until the row's height and the tracks are known.
+# net, in a channel above its row (up) or below it (down). Each row is a cell of
+# its own, so the requests are kept here until the channels are known.
 set wants {}
+set row top
 
 # ask for a line from x y to the net's track
 proc want {side net x y {kind m2}} {
-    lappend ::wants [list $side $net $x $y $kind]
+    lappend ::wants [list $::row $side $net $x $y $kind]
+}
+
+# start a row of devices
+proc row {name} {
+    set ::row $name
+    load gain_loop_$name
+    drc off
+    return 0
 }
 
 # drop a via from metal 1 to metal 2
@@ -149,7 +158,7 @@ load gain_loop
 drc off
 
 # threshold chain, 14 bars in series from ob to out
-set x 0
+set x [row lower]
 set x [bars RS $x]
 for {set i 0} {$i < 13} {incr i} {
     link RS $i [expr {$i + 1}] [expr {$i % 2 ? -1 : 1}]
@@ -195,13 +204,21 @@ foreach {name net} {RKR kd RD gs} {
     ends $name 0 1 vss
 }
 
-# nfets on the substrate
+# reference, followers and mirror on the substrate
 set x [expr {$x + 1.0}]
 set x [fet MREF nfet $x rref rref vss 1]
 foreach {name drain gate source tie} {
     MSA1 fa vbn vss 1  MSB1 fb vbn vss 1  MSB2 fb vbn vss 1  MSA2 fa vbn vss 1
     MFA1 vdd ib fa 0   MFB1 vdd ia fb 0   MFB2 vdd ia fb 0   MFA2 vdd ib fa 0
     MLA1 da da vss 1   MLB1 o1 da vss 1   MLB2 o1 da vss 1   MLA2 da da vss 1
+} {
+    set x [fet $name nfet $x $drain $gate $source $tie]
+}
+set width $x
+
+# floor clamp and drive on the substrate
+set x [row upper]
+foreach {name drain gate source tie} {
     MFR kr kr kq 0     MGR kq kq kd 0     MFL vdd kr o1 0    MGN gd o1 gs 0
     MD vgl vgl vss 1
 } {
@@ -231,57 +248,89 @@ foreach name $pfets {
 }
 rect nwell $wellleft [expr {-$top}] [expr {$x - 0.5}] $top
 
-# find the row's height
-set half 0
-foreach key [array names g *,outy] {
-    set half [expr {max($half, $g($key))}]
-}
+set width [expr {max($width, $x)}]
 
-# order the tracks
-# The capacitors' nets take the outermost upper tracks, vss last, so that the
-# capacitors reach them from above.
-set nets(up) {}
-set nets(down) {}
+# find each row's extent
+foreach name {lower upper} {
+    load gain_loop_$name
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set low($name) [expr {$y1 / 200.0}]
+    set high($name) [expr {$y2 / 200.0}]
+}
+load gain_loop
+set row top
+
+# order the tracks of each channel
+# The capacitors' nets have a channel of their own under the capacitors, with
+# vss last so that the bottom plates reach it directly. Its track stands a
+# little apart, since the plates' wide metal 3 needs 0.4 um.
+set pitch 0.8
 foreach item $wants {
-    lassign $item side net
-    if {$net ni $nets($side) && $net ni {o1 ib ia vss}} {
-        lappend nets($side) $net
+    lassign $item name side net
+    set key $name,$side
+    if {![info exists nets($key)]} {
+        set nets($key) {}
+    }
+    if {$net ni $nets($key)} {
+        lappend nets($key) $net
     }
 }
-foreach item $wants {
-    lassign $item side net
-    if {$side eq "down" && $net ni $nets(down)} {
-        lappend nets(down) $net
+set nets(top,up) {o1 ib ia vss}
+
+# stack the channels and the rows
+set y 0
+foreach {name} {lower upper} {
+    foreach net $nets($name,down) {
+        set track($name,down,$net) $y
+        set y [expr {$y + $pitch}]
     }
+    set offset($name) [expr {$y + 0.7 - $low($name)}]
+    box values 0 0 0 0
+    getcell gain_loop_$name child 0 0 parent 0 [um $offset($name)]
+    set y [expr {$offset($name) + $high($name) + 1.2}]
+    foreach net $nets($name,up) {
+        set track($name,up,$net) $y
+        set y [expr {$y + $pitch}]
+    }
+    set y [expr {$y + 0.4}]
 }
-lappend nets(up) o1 ib ia vss
-set y [expr {$half + 1.5}]
-foreach net $nets(up) {
-    set track(up,$net) $y
-    set y [expr {$y + 1.0}]
+set offset(top) 0
+foreach net $nets(top,up) {
+    if {$net eq "vss"} {
+        set y [expr {$y + 0.3}]
+    }
+    set track(top,up,$net) $y
+    set y [expr {$y + $pitch}]
 }
 set captop $y
-set y [expr {-$half - 1.5}]
-foreach net $nets(down) {
-    set track(down,$net) $y
-    set y [expr {$y - 1.0}]
-}
-set bottom $y
 
-# join the nets that have tracks in both channels, beyond the row's end
+# join each net's tracks beyond the rows' end
 puts "gain_loop: wiring"
-set x [expr {$x + 0.5}]
-foreach net $nets(down) {
-    if {$net in $nets(up)} {
-        want up $net $x $track(down,$net)
-        want down $net $x $track(down,$net)
-        set x [expr {$x + 0.8}]
+set x [expr {$width + 0.5}]
+foreach net [lsort [array names track]] {
+    set net [lindex [split $net ,] 2]
+    if {[info exists joined($net)]} {
+        continue
     }
+    set levels {}
+    foreach key [array names track *,$net] {
+        lappend levels $track($key)
+    }
+    if {[llength $levels] < 2} {
+        continue
+    }
+    set joined($net) 1
+    set levels [lsort -real $levels]
+    rect m2 [expr {$x - 0.13}] [lindex $levels 0] [expr {$x + 0.13}] [lindex $levels end]
+    foreach key [array names track *,$net] {
+        lappend wants [list [lindex [split $key ,] 0] [lindex [split $key ,] 1] $net $x [expr {$track($key) - $offset([lindex [split $key ,] 0])}] m2]
+    }
+    set x [expr {$x + 0.8}]
 }
-set right $x
 
 # place the integrating capacitor, nine units of 27 um, and CA and CB beside it
-set base [expr {$captop + 1.5}]
+set base [expr {$captop + 1.2}]
 set cx 45.0
 set cy [expr {$base + 42.9 + 1.2}]
 set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 27 l 27 nx 3 ny 3]
@@ -293,45 +342,45 @@ foreach stub {-30.79 -0.73 29.33} {
 }
 rect m4 [expr {$cx - 31.05}] [expr {$cy - 44.1}] [expr {$cx + 29.59}] [expr {$cy - 43.4}]
 want up o1 [expr {$cx - 0.73}] [expr {$cy - 43.4}] m4
-rect m3 [expr {$cx - 44.49}] [expr {$track(up,vss) - 0.25}] [expr {$cx + 44.49}] [expr {$cy - 41.8}]
+rect m3 [expr {$cx - 44.49}] [expr {$track(top,up,vss) - 0.22}] [expr {$cx + 44.49}] [expr {$cy - 41.8}]
+lappend span(top,up,vss) [expr {$cx - 44.0}]
 
-foreach {name net offset} {CA ia 60.0 CB ib 86.0} {
-    set x [expr {$cx + $offset}]
+foreach {name net shift} {CA ia 60.0 CB ib 86.0} {
+    set x [expr {$cx + $shift}]
     set y [expr {$base + 11.2}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
     box values 0 0 0 0
     getcell $cell child 0 0 parent [um $x] [um $y]
     identify $name
     want up $net [expr {$x - 1.5}] [expr {$y - 10.0}] m4
-    rect m3 [expr {$x - 11.93}] [expr {$track(up,vss) - 0.25}] [expr {$x + 11.93}] [expr {$y - 10.7}]
+    rect m3 [expr {$x - 11.93}] [expr {$track(top,up,vss) - 0.22}] [expr {$x + 11.93}] [expr {$y - 10.7}]
 }
 
 # draw the lines and the vias onto the tracks
 foreach item $wants {
-    lassign $item side net x y kind
-    set t $track($side,$net)
-    lappend span($side,$net) $x
+    lassign $item name side net x y kind
+    set key $name,$side,$net
+    set t $track($key)
+    set y [expr {$y + $offset($name)}]
+    lappend span($key) $x
     if {$kind eq "m4"} {
-        rect m4 [expr {$x - 0.4}] [expr {$t - 0.25}] [expr {$x + 0.4}] $y
+        rect m4 [expr {$x - 0.4}] [expr {$t - 0.22}] [expr {$x + 0.4}] $y
         rect via3 [expr {$x - 0.2}] [expr {$t - 0.2}] [expr {$x + 0.2}] [expr {$t + 0.2}]
     } else {
         rect m2 [expr {$x - 0.13}] [expr {min($y, $t)}] [expr {$x + 0.13}] [expr {max($y, $t)}]
         rect via2 [expr {$x - 0.14}] [expr {$t - 0.185}] [expr {$x + 0.14}] [expr {$t + 0.185}]
     }
 }
-foreach side {up down} {
-    foreach net $nets($side) {
-        set xs [lsort -real $span($side,$net)]
-        set t $track($side,$net)
-        set start($side,$net) [lindex $xs 0]
-        rect m3 [expr {[lindex $xs 0] - 0.35}] [expr {$t - 0.25}] [expr {[lindex $xs end] + 0.35}] [expr {$t + 0.25}]
-    }
+foreach key [array names span] {
+    set xs [lsort -real $span($key)]
+    set t $track($key)
+    rect m3 [expr {[lindex $xs 0] - 0.35}] [expr {$t - 0.22}] [expr {[lindex $xs end] + 0.35}] [expr {$t + 0.22}]
 }
 
 # label the ports on their tracks
-foreach {name side} {in down out down vgl up vbp up vbn up vdd up vss up} {
-    set x $start($side,$name)
-    set t $track($side,$name)
+foreach {name key} {in lower,down out lower,down vgl upper,up vbp upper,up vbn lower,up vdd upper,down vss top,up} {
+    set x [lindex [lsort -real $span($key,$name)] 0]
+    set t $track($key,$name)
     pin $name m3 [expr {$x - 0.3}] [expr {$t - 0.2}] [expr {$x + 0.3}] [expr {$t + 0.2}]
 }
 
