@@ -226,6 +226,7 @@ foreach {name drain gate source tie} {
 }
 
 # integrator pair, each half in its own n-well on its own source
+# The wells stand 0.8 um further apart than the devices, for the well spacing.
 set x [expr {$x + 1.5}]
 foreach {name drain gate source} {MA1 o1 fa sa MB1 da fb sb MB2 da fb sb MA2 o1 fa sa} {
     set x [expr {[fet $name pfet $x $drain $gate $source 1] + 0.8}]
@@ -280,7 +281,7 @@ set nets(top,up) {o1 ib ia vss}
 
 # stack the channels and the rows
 set y 0
-foreach {name} {lower upper} {
+foreach name {lower upper} {
     foreach net $nets($name,down) {
         set track($name,down,$net) $y
         set y [expr {$y + $pitch}]
@@ -308,24 +309,23 @@ set captop $y
 # join each net's tracks beyond the rows' end
 puts "gain_loop: wiring"
 set x [expr {$width + 0.5}]
-foreach net [lsort [array names track]] {
-    set net [lindex [split $net ,] 2]
-    if {[info exists joined($net)]} {
+set all {}
+foreach key [array names track] {
+    lappend all [lindex [split $key ,] 2]
+}
+foreach net [lsort -unique $all] {
+    set keys [array names track *,$net]
+    if {[llength $keys] < 2} {
         continue
     }
     set levels {}
-    foreach key [array names track *,$net] {
+    foreach key $keys {
+        lassign [split $key ,] name side
         lappend levels $track($key)
+        lappend wants [list $name $side $net $x [expr {$track($key) - $offset($name)}] m2]
     }
-    if {[llength $levels] < 2} {
-        continue
-    }
-    set joined($net) 1
     set levels [lsort -real $levels]
     rect m2 [expr {$x - 0.13}] [lindex $levels 0] [expr {$x + 0.13}] [lindex $levels end]
-    foreach key [array names track *,$net] {
-        lappend wants [list [lindex [split $key ,] 0] [lindex [split $key ,] 1] $net $x [expr {$track($key) - $offset([lindex [split $key ,] 0])}] m2]
-    }
     set x [expr {$x + 0.8}]
 }
 
