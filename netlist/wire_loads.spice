@@ -1,8 +1,11 @@
 * estimated wire loads of the top level
 
-* The drawn core carries its own in and out wiring. vc runs about 150 um to
-* the comparators, the bias lines from the bias tree, and vgl about 100 um
-* from the gain loop's mirror to the input sink. Values assume
+* Every analog block is drawn and carries its own wiring in its extraction.
+* What stays here is the routing between blocks, which no layout holds yet:
+* vc runs about 150 um from the core to the two comparators, vc_hi and vc_lo
+* about 150 um from each replica to its comparator, the bias lines about 200 um
+* from the bias tree to the core, the replicas and the gain loop, and vgl about
+* 100 um from the gain loop's drive to the core's input sink. Values assume
 * 0.1 fF/um on met2.
 .subckt wire_loads vc vc_hi vc_lo vbp vbc vbn vbls vgl vss
 cwire_vc vc vss 15f
