@@ -3,6 +3,13 @@
 .include lib/fixture.spice
 .include ../netlist/tundra_rx.spice
 
+* other cells as schematics, dropped where the configuration supplies them
+.include ../build/netlist/tia_core.spice
+.include ../build/netlist/gain_loop.spice
+.include ../build/netlist/bias_tree.spice
+.include ../build/netlist/test_dac.spice
+.include ../build/netlist/comparator.spice
+
 * supply and reference
 vsupply source 0 {vdd}
 rsupply source vdd 1
