@@ -242,22 +242,14 @@ strap MLS 1 1
 strap MP 1 1
 
 # channel tracks, bottom to top
-set y 1.5
-foreach net {fs vbnr vbp vbls vbn vss vbc iin vc vbcr out test_en_b vblsr vbpr vdd} {
+# The order keeps every metal 3 riser clear of the other tracks.
+foreach {net y} {
+    fs 1.5 vbnr 2.3 vbp 3.1 vbls 3.9 vbn 4.7 vss 5.5 vbc 6.3 iin 7.1
+    vc 8.0 vbcr 9.0 out 10.0 test_en_b 10.8 vblsr 11.6 vbpr 12.4 vdd 13.2
+} {
     set t($net) $y
-    set y [expr {$y + ($net in {vss vbc iin vbcr} ? 0.9 : 0.8)}]
     set ends($net) {}
 }
-set t(vss) 5.5
-set t(vbc) 6.3
-set t(iin) 7.1
-set t(vc) 8.0
-set t(vbcr) 9.0
-set t(out) 10.0
-set t(test_en_b) 10.8
-set t(vblsr) 11.6
-set t(vbpr) 12.4
-set t(vdd) 13.2
 
 # connect the switches to the channel
 set nets {
