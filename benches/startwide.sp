@@ -12,7 +12,9 @@ save v(out) i(vlight) v(source)
 
 * start up with the light on from time zero, in 200 ps steps as in the
 * settlewide bench
-tran 100p 3.0u 0 200p
+* The record runs one pattern past 3 us, so that a settling time up to the
+* row's limit can be seen to hold.
+tran 100p 3.3u 0 200p
 wrdata startup.dat v(out) i(vlight) v(source)
 .endc
 .end

@@ -453,3 +453,41 @@ column and vss shields between the tracks of different pairs, whose two
 tracks run the same length. The offset is then -0.6 mV (tt_027C_1v80) and
 0.4 mV (ss_n40C_1v62), and the drawn comparator makes no wrong decision in 30
 samples at any corner (signoff run of the comparator configuration).
+
+Window thresholds of the drawn replica
+--------------------------------------
+
+The replica's own configuration simulates the drawn replica with every other
+block from its schematic. There the core was one instance of 48 fingers with a
+diffusion resistance of 0.29/W, while the drawn core extracts one instance a
+finger with 0.14/W, and the kit scales each instance's corner shift with its
+size. Without mismatch the thresholds then sat about 0.55 unit off (4.04 and
+12.06 units at ff_n40C_1v98, 3.15 and 10.95 at ss_n40C_1v62), and 17 of 25
+samples missed the 0.5 unit row, the worst by 1.10 unit at ss_n40C_1v62.
+Three attempts are recorded:
+
+1. MLS of the replica at 10 fingers of 4 um by 0.7 um, four times its area at
+   the same W/L, against its mismatch. The long device carried much less
+   current than its W/L predicts against the bias tree's 0.35 um diode, and
+   the high threshold fell below zero at tt_027C_1v80. Reverted.
+2. MLS at 15 fingers of 4 um by 0.7 um, sized for the current at tt. The
+   thresholds moved to 3.68 and 11.55 units at tt_027C_1v80 but to 5.27 and
+   12.96 at ss_n40C_1v62, and 5 samples at tt still spread by 0.33 and 0.38
+   unit sigma. Reverted.
+3. The core's schematic written one instance a finger with 0.14/W, as the
+   layout extracts. Without mismatch the thresholds are then 3.37 and 11.38
+   units at ff_n40C_1v98 (error 0.13) and 3.28 and 11.07 at ss_n40C_1v62
+   (error 0.43), as with the drawn core. Kept.
+
+The remaining spread of about 0.35 to 0.44 unit sigma between samples leaves
+the row out of reach at 1/8 scale, so it stands in the pending list with its
+best figure.
+
+Start-up record too short for its row
+-------------------------------------
+
+With the comparators drawn, start-up under 2 mA of light at ss_125C_1v62 gave
+no figure. The swing settled near 2.8 us, and the start-up bench's 3.0 us
+record could not show it holding for one pattern (254 ns) after that, so a
+settling time between 2.75 and 3 us could never be read. The record is now
+3.3 us long.
