@@ -306,3 +306,21 @@ C {devices/lab_pin.sym} 4820 230 0 0 {name=l136 lab=dac_out}
 C {devices/lab_pin.sym} 4780 200 0 0 {name=l137 lab=test_en}
 C {devices/lab_pin.sym} 4820 200 0 0 {name=l138 lab=vdd}
 T {Holds dac_out at vdd when idle so the switch drain junction stays reverse biased. Long L limits its leakage in test mode} 4860 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 0 0 0 {name=MSD[22:0] L=5 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 5220 -30 0 0 {name=l139 lab=vdd}
+C {devices/lab_pin.sym} 5220 30 0 0 {name=l140 lab=vdd}
+C {devices/lab_pin.sym} 5180 0 0 0 {name=l141 lab=vdd}
+C {devices/lab_pin.sym} 5220 0 0 0 {name=l142 lab=vdd}
+T {Dummy unit sources of the array's ring and its one inner spare, every terminal on vdd as drawn} 5260 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 200 0 0 {name=MCD[22:0] L=0.5 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 5220 170 0 0 {name=l143 lab=vdd}
+C {devices/lab_pin.sym} 5220 230 0 0 {name=l144 lab=vdd}
+C {devices/lab_pin.sym} 5180 200 0 0 {name=l145 lab=vdd}
+C {devices/lab_pin.sym} 5220 200 0 0 {name=l146 lab=vdd}
+T {Dummy cascodes beside the dummy unit sources, every terminal on vdd as drawn} 5260 180 0 0 0.2 0.2 {}
