@@ -35,6 +35,7 @@ vcode0 code0 0 0
 * The DAC's output reaches in through a zero-volt source, so its current is
 * read without device probes, which a drawn block renumbers. The loop stays
 * closed, so each code is read at the input voltage that the receiver sets.
+* These lines must follow every change to the top level.
 xcore in out vc vbp vbc vbn vbls vgl vdd 0 tia_core
 xgain in out vgl vbp vbn vdd 0 gain_loop
 xreplica_hi ihi vc_hi vbp vbc vbn vbls test_en vdd 0 tia_replica

@@ -19,9 +19,11 @@ set array {
     {D D D D D D D}
 }
 
-# devices: name kind w l nf, even strips, odd strips, gate, body tied to even
-# The even strips go to the channel below the row and the odd ones to the
-# channel above it.
+# device rows, from the bottom up
+# Each entry gives the name, kind, width, length and fingers, the nets of the
+# even and odd strips, the gate's net and the body's tie (1 to the even strips,
+# 0 through the row's n-well, iso in its own p-well). The even strips go to the
+# channel below the row and the odd ones to the channel above it.
 set rows {}
 set row {}
 foreach bit {0 1 2 3} {
