@@ -15,7 +15,7 @@ C {devices/opin.sym} -400 140 0 0 {name=p8 lab=ilo}
 C {devices/ipin.sym} -400 160 0 0 {name=p9 lab=test_en}
 C {devices/iopin.sym} -400 180 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR L=2 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR L=4 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -23,8 +23,8 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=nr}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {master, W L = 24 um2 for matching of idac} 60 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=MRC L=0.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {master, W L = 96 um2 for matching of idac and pinj} 60 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=MRC L=2 W=48 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -32,8 +32,8 @@ C {devices/lab_pin.sym} 380 -30 0 0 {name=l5 lab=iref}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=iref}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l7 lab=nr}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=vss}
-T {self-cascode, every cascoded output repeats this pair} 420 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MN1 L=2 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {self-cascode, 96 um2 because its mismatch sets the lower device's V_ds, every cascoded output repeats this pair} 420 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MN1 L=4 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=iref}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
 T {copy of the master, feeds the pmos master} 780 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MN2 L=2 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MN2 L=4 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=iref}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l16 lab=vss}
 T {copy of the master, feeds the level-shift diode} 1140 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MN3 L=2 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MN3 L=4 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} -20 480 0 0 {name=l49 lab=cd}
 C {devices/lab_pin.sym} 20 510 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l51 lab=vss}
 T {M2's finger and density} 60 515 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 480 0 0 {name=MN4 L=2 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 360 480 0 0 {name=MN4 L=4 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 340 480 0 0 {name=l53 lab=iref}
 C {devices/lab_pin.sym} 380 510 0 0 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 380 480 0 0 {name=l55 lab=vss}
 T {idac copy, matched to MR} 420 515 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 480 0 0 {name=MN4C L=0.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 720 480 0 0 {name=MN4C L=2 W=48 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 700 480 0 0 {name=l57 lab=vcnt}
 C {devices/lab_pin.sym} 740 510 0 0 {name=l58 lab=n4}
 C {devices/lab_pin.sym} 740 480 0 0 {name=l59 lab=vss}
 T {cascode, off outside test mode} 780 515 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 480 0 0 {name=MN5 L=2 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1080 480 0 0 {name=MN5 L=4 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 1060 480 0 0 {name=l61 lab=iref}
 C {devices/lab_pin.sym} 1100 510 0 0 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 1100 480 0 0 {name=l63 lab=vss}
 T {feeds the injection diode} 1140 515 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MN5C L=0.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MN5C L=2 W=48 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -261,7 +261,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1120 0 0 {name=CBC W=20 L=20 MF=1 model=ca
 C {devices/lab_pin.sym} 360 1090 0 0 {name=l110 lab=vbc}
 C {devices/lab_pin.sym} 360 1150 0 0 {name=l111 lab=vss}
 T {0.8 pF} 420 1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -200 0 0 {name=MN1C L=0.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 720 -200 0 0 {name=MN1C L=2 W=48 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -270,7 +270,7 @@ C {devices/lab_pin.sym} 700 -200 0 0 {name=lc12 lab=iref}
 C {devices/lab_pin.sym} 740 -170 0 0 {name=lc13 lab=n1c}
 C {devices/lab_pin.sym} 740 -200 0 0 {name=lc14 lab=vss}
 T {cascode like MRC, 25 uA at every corner} 780 -165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 -200 0 0 {name=MN2C L=0.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -200 0 0 {name=MN2C L=2 W=48 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -279,7 +279,7 @@ C {devices/lab_pin.sym} 1060 -200 0 0 {name=lc22 lab=iref}
 C {devices/lab_pin.sym} 1100 -170 0 0 {name=lc23 lab=n2c}
 C {devices/lab_pin.sym} 1100 -200 0 0 {name=lc24 lab=vss}
 T {cascode like MRC, needs 0.2 V at vbls} 1140 -165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MN3C L=0.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MN3C L=2 W=48 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -487,7 +487,21 @@ Start-up record too short for its row
 -------------------------------------
 
 With the comparators drawn, start-up under 2 mA of light at ss_125C_1v62 gave
-no figure. The swing settled near 2.8 us, and the start-up bench's 3.0 us
+no figure. The swing settled at 2.76 us, and the start-up bench's 3.0 us
 record could not show it holding for one pattern (254 ns) after that, so a
 settling time between 2.75 and 3 us could never be read. The record is now
 3.3 us long.
+
+DAC error with the bias tree drawn
+----------------------------------
+
+With the bias tree drawn, the DAC's worst code error read 5.18% at
+ff_n40C_1v98 in 30 samples (bias tree configuration), and 5.55% with every
+block drawn, against the 5% row. The worst samples were gain errors of about
+4.8% at every code, so the reference copy for the DAC was at fault, not the
+DAC's units. The copies of iref (MR, MN1 to MN5) went from 24 um2 to 96 um2 at
+the same W/L, which left 4.92% and 5.55%. Each copy is the lower half of a
+self-cascode in triode, so its current follows its V_ds, which the upper
+device's threshold sets. The upper devices (MRC, MN1C to MN5C) went from
+6 um2 to 96 um2 at the same W/L, and the worst of 30 samples at
+ff_n40C_1v98 fell to 2.24% (DAC configuration, bias tree schematic).

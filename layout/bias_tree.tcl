@@ -5,29 +5,32 @@ set output build/layout/bias_tree
 
 # list the nfet row
 # The six mirror copies of iref are split in halves and interdigitated,
-# mirror-symmetric between dummies, and their cascodes follow.
+# mirror-symmetric between dummies, and their cascodes follow. Each copy is
+# the lower half of a self-cascode, whose upper device sets the copy's V_ds,
+# so the cascodes are drawn as large as the copies.
 set nrow {
     MIN    n 1    0.15 1 test_en   {vss test_en_b}    R
     MTN    n 1    0.15 1 test_en   {iref vcnt}        R
     MTD    n 1    0.15 1 test_en_b {vss vcnt}         R
     MC     n 4    0.15 1 cd        {vss cd}           R
     MNB    n 5    0.5  1 vbn       {vss vbn}          R
-    DNL    n 6    2    1 vss       {vss vss}          R
+    DNL    n 6    4    2 vss       {vss vss vss}      R
 }
 set copies {MR nr MN1 n1c MN2 n2c MN3 n3c MN4 n4 MN5 n5}
 foreach {name drain} $copies {
-    lappend nrow ${name}A n 6 2 1 iref [list vss $drain] R
+    lappend nrow ${name}A n 6 4 2 iref [list vss $drain vss] R
 }
 foreach {drain name} [lreverse $copies] {
-    lappend nrow ${name}B n 6 2 1 iref [list $drain vss] L
+    lappend nrow ${name}B n 6 4 2 iref [list vss $drain vss] L
 }
-lappend nrow DNR n 6 2 1 vss {vss vss} L
-lappend nrow MRC n 6 0.5 2 iref {nr iref nr} R \
-    MN1C n 6 0.5 2 iref {n1c pm n1c} R \
-    MN2C n 6 0.5 2 iref {n2c vbls n2c} R \
-    MN3C n 6 0.5 2 iref {n3c vbp n3c} R \
-    MN4C n 6 0.5 2 vcnt {n4 idac n4} R \
-    MN5C n 6 0.5 2 vcnt {n5 pinj n5} R
+lappend nrow DNR n 6 4 2 vss {vss vss vss} L
+foreach {name gate source drain} {MRC iref nr iref MN1C iref n1c pm MN2C iref n2c vbls MN3C iref n3c vbp MN4C vcnt n4 idac MN5C vcnt n5 pinj} {
+    set strips {}
+    for {set k 0} {$k <= 8} {incr k} {
+        lappend strips [expr {$k % 2 ? $drain : $source}]
+    }
+    lappend nrow $name n 6 2 8 $gate $strips R
+}
 
 # list the pfet row
 # MPM, PBC and PBN are 15 units of two fingers, interleaved mirror-symmetric
