@@ -607,13 +607,60 @@ Layout
 .. image:: tia_core_layout.png
    :alt: tia_core layout
 
-The core (tia_core) is drawn by layout/tia_core.tcl in Magic with the PDK's
-device generators, and is 103.5 um by 26.6 um (2739 um2). It is clean in DRC,
-matches its schematic in LVS (10 devices, 9 ports), and its extracted
-capacitance is simulated in every bench. M1 sits beside Rf with a short input
-node, R_L and Rf share their width and orientation, the follower and the clamp
-each sit in their own deep n-well, and every port is labelled on metal 1 or
-metal 2 in the top cell. The other cells are not drawn yet.
+.. image:: tia_replica_layout.png
+   :alt: tia_replica layout
+
+.. image:: comparator_layout.png
+   :alt: comparator layout
+
+.. image:: bias_tree_layout.png
+   :alt: bias_tree layout
+
+.. image:: test_dac_layout.png
+   :alt: test_dac layout
+
+.. image:: gain_loop_layout.png
+   :alt: gain_loop layout
+
+Every analog block is drawn in Magic with the PDK's device generators, one
+script a block in layout/. Each is clean in DRC, matches its schematic in LVS,
+and is simulated from its extracted capacitance in every bench, so every
+transistor figure of this datasheet comes from extracted layout. The routing
+between blocks is still an estimate (netlist/wire_loads.spice).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+   * - tia_core
+     - 103.45 um by 26.55 um
+     - 2,740 um2
+   * - tia_replica (two)
+     - 98.94 um by 54.88 um
+     - 5,430 um2
+   * - comparator (two)
+     - 182.74 um by 48.24 um
+     - 8,805 um2
+   * - bias_tree
+     - 307.62 um by 86.83 um
+     - 26,712 um2
+   * - test_dac
+     - 158.03 um by 282.37 um
+     - 44,614 um2
+   * - gain_loop
+     - 164.56 um by 177.04 um
+     - 29,125 um2
+
+In the core, M1 sits beside Rf with a short input node, R_L and Rf share their
+width and orientation, and the follower and the clamp each sit in their own
+deep n-well. The replica keeps the core's structure at 1/8 scale. Matched
+devices are common-centroid with dummies: the comparator's pairs as mirror
+halves placed ABBA, the bias tree's mirror copies interdigitated, the DAC's
+unit and reference cells in one array inside a ring of dummies, and the gain
+loop's pairs ABBA. The bias tree, DAC and gain loop are routed one metal 3
+track a net and are larger than their devices need.
 
 The sequencer goes through the PDK's stock OpenROAD flow on sky130hd
 (``make flow``, about 70 s). It synthesises to 158 cells, of which 21 are

@@ -190,26 +190,54 @@ there and 39 nH keeps under 2 degrees. 27 nH keeps 17 degrees of margin, and
 33 nH would add only 4 MHz at ss_125C_1v62, the corner that binds the
 bandwidth row.
 
-## Drawn core
+## Drawn blocks
+
+Every analog leaf is drawn by its own Magic Tcl script in layout/ with the
+PDK's device generators, sourcing the shared drawing procedures in
+layout/draw.tcl (rect, pin, via pads, rows of devices with their rails, the
+metal 3 tracks of a channel). `make layout` draws them all, one Magic run
+each, and `make layout-picture` draws doc/CELL_layout.png for each. Every
+block passes DRC (KLayout and Magic) and matches its schematic in netgen, and
+only capacitance is extracted. signoff/tundra.toml simulates every block from
+its extraction in every bench, and each block has a configuration of its own
+with one row on that block alone.
+
+| Block | Size | Area | Own configuration and row | Worst in the clean-clone run of 6c3bbaa |
+|---|---|---|---|---|
+| tia_core | 103.45 um by 26.55 um | 2,740 um2 | tia_core: core_bandwidth, at least 350 MHz | 390.5 MHz, ss_125C_1v62 sample 5, met |
+| tia_replica | 98.94 um by 54.88 um | 5,430 um2 | tia_replica: replica_drawn_threshold, at most 0.5 unit | 1.13 units, ss_n40C_1v62 sample 4, 10 of 25 outside, missed and pending |
+| comparator | 182.74 um by 48.24 um | 8,805 um2 | comparator: comparator_drawn_decisions, none | 0 in every sample, met |
+| bias_tree | 307.62 um by 86.83 um | 26,712 um2 | bias_tree: bias_drawn_dac_accuracy, at most 5% | 2.76%, ff_n40C_1v98 sample 20, met |
+| test_dac | 158.03 um by 282.37 um | 44,614 um2 | test_dac: dac_drawn_accuracy, at most 5% | 2.24%, ff_n40C_1v98 sample 24, met |
+| gain_loop | 164.56 um by 177.04 um | 29,125 um2 | gain_loop: gain_loop_drawn_settle (the project's own), at most 3 us | 2.66 us, ss_125C_1v62, met |
+
+The core is drawn as before: the follower sink MN along the bottom, the
+follower MF and the clamp each in its own deep n-well, M1 beside Rf with a
+short bridge from M1's gates to Rf, and the load, RL, the cascode and the
+level-shift source above. The replica keeps the core's structure at 1/8
+scale, with R_L, R_LS and Rf as eight segments each of the core's own
+resistor geometry. In the comparator each pair (input pair, latch pairs,
+precharge and reset devices) is drawn as two halves that are mirror images of
+each other, placed ABBA about a centre dummy, with a dummy beside every gate
+column and vss shields between the tracks of different pairs. The bias
+tree's copies of iref and their self-cascode devices are interdigitated
+between dummies, the pmos mirror's 15 units are interleaved, the injection
+mirror's 94 fingers are in blocks over two rows, and the four MIM
+capacitors sit in a line beside the rows. The DAC's 15 unit cells and 4
+reference cells form one common-centroid array inside a ring of dummies. The
+gain loop's six transistor pairs are ABBA, RB and RR share one resistor array,
+and the capacitors sit beside the device rows.
+
+The layouts are sparse: every terminal rises to its own metal 3 track in a
+channel above its row, so the bias tree, the DAC and the gain loop are larger
+than their devices need.
 
 ![tia_core layout](doc/tia_core_layout.png)
-
-layout/tia_core.tcl draws tia_core with the PDK's device generators in Magic
-(`make layout`, about a second), and `make layout-picture` draws the picture
-above. The cell is 103.45 um by 26.55 um (2739.5 um2). The follower sink MN runs
-along the bottom. The middle row holds the follower MF in its own deep n-well,
-M1 beside Rf with a short metal 1 bridge from M1's gates to Rf, the clamp in
-its own deep n-well beside Rf, and RLS. The top row holds the load MP, RL, the
-cascode M2 and the level-shift source MLS. RL and Rf are both 1.41 um wide and
-upright. Every port is labelled on metal in the top cell.
-
-The gain loop's input sink MB (32 fingers of 3 um) sits in the middle row to
-the right of the clamp, and RLS at the top right. Only capacitance is
-extracted: 714 fF of wiring in all, of which 46 fF is on in, 37 fF on out,
-82 fF on vc and 24 fF on vgl. The core bench loses 43 MHz at tt against
-the schematic (525 against 568 MHz), mostly on vc. The top level's estimated
-wire loads now hold only the top-level routes (vc to the comparators, the
-replicas' vc and the bias lines).
+![tia_replica layout](doc/tia_replica_layout.png)
+![comparator layout](doc/comparator_layout.png)
+![bias_tree layout](doc/bias_tree_layout.png)
+![test_dac layout](doc/test_dac_layout.png)
+![gain_loop layout](doc/gain_loop_layout.png)
 
 ## Sequencer
 
@@ -251,7 +279,7 @@ run ends in SIGNOFF OPEN.
 | `make headroom` | the operating-point report of the extracted core at every corner, which fails below 50 mV above V_dsat or when a device or value is missing |
 | `make wide-figures` | prints the supply rejection, the gain loop's loop gain and the window's thresholds at every corner |
 | `make stimuli` | writes the PRBS7 light of the eyewide, settlewide and startwide benches into build/stimuli/ |
-| `make layout` | draws the core into build/layout/tia_core.gds |
+| `make layout` | draws every drawn block into build/layout/CELL.gds |
 | `make layout-picture` | draws doc/CELL_layout.png for each drawn block |
 | `make crossings` | runs the benches at the eight crossings, outside CI, and writes doc/crossings_table.rst |
 | `signoff sim signoff/tundra.toml BENCH --corner CORNER` | one bench at one corner, while you work |
