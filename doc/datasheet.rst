@@ -497,9 +497,9 @@ copy of the unit current.
 
 To test the part, hold ``in`` dark and give ``strobe`` a rising edge that
 stays high for at least two clock cycles. The sequencer then raises
-``test_en``, steps the codes below, fires one ``cmp_strobe`` at each and raises
-``done`` 50 clock cycles after the first clock edge that sees the strobe
-(about 1.0 us). ``pass`` rises with ``done`` only if all four decisions
+``test_en``, steps the codes below, fires one ``cmp_strobe`` at each, two
+clock cycles (40 ns) wide, and raises ``done`` 54 clock cycles after the
+first clock edge that sees the strobe (about 1.08 us). ``pass`` rises with ``done`` only if all four decisions
 matched. A strobe during a test is ignored. ``rst_n`` clears every flip-flop
 at once, so release it while ``strobe`` is low.
 

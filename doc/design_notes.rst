@@ -505,3 +505,42 @@ self-cascode in triode, so its current follows its V_ds, which the upper
 device's threshold sets. The upper devices (MRC, MN1C to MN5C) went from
 6 um2 to 96 um2 at the same W/L, and the worst of 30 samples at
 ff_n40C_1v98 fell to 2.24% (DAC configuration, bias tree schematic).
+
+Comparator strobe shorter than the drawn comparator's release
+-------------------------------------------------------------
+
+With every block drawn, the self-test failed in all 5 samples at
+ss_n40C_1v62 (clean-clone run of 6c3bbaa), although every comparator input
+had the right sign with at least 50 mV to spare. The comparator's
+preamplifier runs only while cmp_strobe is high, and its latch is released
+by an RC delay so that the kick of the input pair dies away first. The
+sequencer held cmp_strobe high for one clock cycle (20 ns). The delay from
+cmp_strobe to the release (clkd) read 15.0 ns on the schematic and 21.1 ns
+extracted at ss_n40C_1v62, 13.3 ns extracted at tt_027C_1v80 and 9.7 ns at
+ff_n40C_1v98 (comparator configuration, no mismatch), so at the slow cold
+corner the latch opened after the preamplifier had stopped. The delay spreads
+by 2.2 times over the corners, so no RC value both leaves the 8 ns that the
+kick needs at the fast corner and fits into 20 ns at the slow one. The
+sequencer now holds cmp_strobe for two cycles (40 ns), and done rises 54
+cycles after the strobe instead of 50. The self-test then passes in all 5
+samples at ss_n40C_1v62 with every block drawn (``signoff sim``), with the
+decisions' input margins unchanged.
+
+Linearity with the drawn gain loop
+----------------------------------
+
+With every block drawn, the dc transfer missed the 2% linearity row at
+ff_125C_1v98 sample 3 with 2.53% (clean-clone run of 6c3bbaa). Its slope fell
+from 1824 to 1252 ohm between 0 and 100 uA: the gain loop's sink conducted
+well below its 140 uA threshold. The loop's error amplifier is linear over
+about 0.3 V of error, and the error is only about 30 mV at 100 uA, so the
+amplifier's pull on the integrator has already fallen to about a quarter of
+its dark value there, the floor clamp lets the integrator rise, and the sink
+conducts. An offset of the sensed error moves that knee. In sample 3 the
+dark-level copy MREF (one finger of 1.8 by 0.15 um) sat 23 mV below the
+input's dark level, against -10 to +15 mV in the other samples. MREF is now
+four fingers at the same current density (40 uA, with four units of MRS),
+which halves its mismatch. In 24 schematic samples at ff_125C_1v98 the worst
+linearity went from 2.71% to 1.68%, and with every block drawn the 5 samples
+of the row read at most 0.58% (``signoff sim``). The knee itself is still
+soft: the worst of the 24 schematic samples is 0.32 points under the limit.

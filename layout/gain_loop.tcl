@@ -5,7 +5,7 @@
 # MSB, the pair MA and MB and the mirror MLA and MLB into halves of their width.
 set size {
     MSET  {w 4    l 0.35 nf 1}
-    MRS   {w 4    l 0.35 nf 1}
+    MRS   {w 16   l 0.35 nf 4}
     MKS   {w 0.42 l 8    nf 1}
     MKR   {w 0.42 l 8    nf 1}
     MTA1  {w 10   l 1.4  nf 1}
@@ -20,7 +20,7 @@ set size {
     MA2   {w 4    l 2    nf 1}
     MB1   {w 4    l 2    nf 1}
     MB2   {w 4    l 2    nf 1}
-    MREF  {w 1.8  l 0.15 nf 1}
+    MREF  {w 7.2  l 0.15 nf 4}
     MSA1  {w 1    l 2    nf 1}
     MSA2  {w 1    l 2    nf 1}
     MSB1  {w 1    l 2    nf 1}

@@ -2,7 +2,11 @@
 
 module selftest_seq #(
     parameter int SETTLE_CYCLES = 8,
-    parameter int WAKE_CYCLES = 8
+    parameter int WAKE_CYCLES = 8,
+    // The drawn comparator releases its latch 9.7 ns (ff_n40C_1v98) to 21.1 ns
+    // (ss_n40C_1v62) after cmp_strobe rises, and its preamplifier runs only
+    // while cmp_strobe is high, so the strobe stays high for two cycles.
+    parameter int STROBE_CYCLES = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -24,6 +28,7 @@ module selftest_seq #(
     localparam int COUNT_WIDTH = $clog2(WAKE_CYCLES + SETTLE_CYCLES + 1);
     localparam logic [COUNT_WIDTH-1:0] SETTLE_LOAD = COUNT_WIDTH'(SETTLE_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] FIRST_LOAD = COUNT_WIDTH'(WAKE_CYCLES + SETTLE_CYCLES - 1);
+    localparam logic [COUNT_WIDTH-1:0] STROBE_LOAD = COUNT_WIDTH'(STROBE_CYCLES - 1);
 
     typedef enum logic [1:0] {
         IDLE,
@@ -88,6 +93,7 @@ module selftest_seq #(
                 SETTLE: begin
                     if (count == '0) begin
                         state      <= FIRE;
+                        count      <= STROBE_LOAD;
                         cmp_strobe <= 1'b1;
                     end else begin
                         count <= count - 1'b1;
@@ -95,8 +101,12 @@ module selftest_seq #(
                 end
 
                 FIRE: begin
-                    state      <= SAMPLE;
-                    cmp_strobe <= 1'b0;
+                    if (count == '0) begin
+                        state      <= SAMPLE;
+                        cmp_strobe <= 1'b0;
+                    end else begin
+                        count <= count - 1'b1;
+                    end
                 end
 
                 SAMPLE: begin

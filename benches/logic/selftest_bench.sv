@@ -15,9 +15,12 @@ module selftest_bench;
     localparam logic [1:0] DECISIONS [4] = '{2'b11, 2'b01, 2'b01, 2'b00};
 
     // The strobe is caught at the first clock edge after it, and done follows
-    // exactly 50 cycles later, so done lands between 1000 and 1020 ns after it.
-    localparam real DONE_MIN = 1000.0;
-    localparam real DONE_MAX = 1020.0;
+    // exactly 54 cycles later, so done lands between 1080 and 1100 ns after it.
+    localparam real DONE_MIN = 1080.0;
+    localparam real DONE_MAX = 1100.0;
+
+    // Each comparator strobe stays high for two clock cycles.
+    localparam real CMP_STROBE_WIDTH = 40.0;
 
     // Sequencer and receiver nets
     logic       clk;
@@ -95,6 +98,10 @@ module selftest_bench;
     real        first_strobe;
     real        done_time;
     real        pass_time;
+    logic       strobe_at_done;
+    real        cmp_strobe_rise;
+    real        cmp_strobe_shortest;
+    real        cmp_strobe_longest;
     real        nominal_zt = 0.0;
     logic [1:0] decided [4];
 
@@ -108,6 +115,7 @@ module selftest_bench;
     always @(posedge done) begin
         dones++;
         done_time = $realtime;
+        strobe_at_done = strobe;
     end
 
     always @(posedge pass) begin
@@ -117,6 +125,14 @@ module selftest_bench;
 
     always @(negedge clk) begin
         if (test_en && pass) pass_in_test++;
+    end
+
+    // Time every comparator strobe
+    always @(posedge cmp_strobe) cmp_strobe_rise = $realtime;
+
+    always @(negedge cmp_strobe) begin
+        if ($realtime - cmp_strobe_rise < cmp_strobe_shortest) cmp_strobe_shortest = $realtime - cmp_strobe_rise;
+        if ($realtime - cmp_strobe_rise > cmp_strobe_longest) cmp_strobe_longest = $realtime - cmp_strobe_rise;
     end
 
     // Judge every comparator strobe
@@ -169,6 +185,8 @@ module selftest_bench;
         first_strobe = -1.0;
         done_time = -1.0;
         pass_time = -1.0;
+        cmp_strobe_shortest = 1.0e9;
+        cmp_strobe_longest = -1.0;
         decided = '{default: 2'bxx};
         $display("case %s at %0.1f ns", name, $realtime);
     endtask
@@ -220,6 +238,9 @@ module selftest_bench;
               "pass low during the test and rising with done",
               $sformatf("(%0d cycles high in the test, %0d pass edges, pass at %0.1f ns, done at %0.1f ns, pass now %b)",
                         pass_in_test, pass_rises, pass_time, done_time, pass));
+        check(cmp_strobe_shortest > CMP_STROBE_WIDTH - 0.5 && cmp_strobe_longest < CMP_STROBE_WIDTH + 0.5,
+              $sformatf("every comparator strobe %0.0f ns wide", CMP_STROBE_WIDTH),
+              $sformatf("(%0.1f to %0.1f ns)", cmp_strobe_shortest, cmp_strobe_longest));
         check(test_en === 1'b0 && code === 4'd0 && cmp_strobe === 1'b0, "test_en low and code 0 after done",
               $sformatf("(test_en %b, code %0d, cmp_strobe %b)", test_en, code, cmp_strobe));
     endtask
@@ -308,10 +329,11 @@ module selftest_bench;
             pulse_strobe(157.2);
             begin
                 pulse_strobe(157.2 + 523.9);
-                pulse_strobe(416.1 - STROBE_WIDTH);
+                pulse_strobe(496.1 - STROBE_WIDTH);
             end
         join
         wait_done();
+        check(strobe_at_done === 1'b1, "the last strobe high when done rises", "(strobe low)");
         judge_good();
 
         // Reset in the middle of a test
