@@ -113,22 +113,11 @@ unit:
 	@echo "== measurement tests"
 	@$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# The drawn blocks' configurations run one after another on two cores beside
-# the receiver's, so that they fill the cores that its last long runs leave
-# idle. Their log is printed when both have ended, and any failure fails the
-# target.
-BLOCK_CONFIGS := $(filter-out signoff/tundra.toml %.limits.toml,$(CONFIGS))
-
 signoff:
-	@mkdir -p build
-	@( for config in $(BLOCK_CONFIGS); do \
-	    echo "== signoff run $$config"; signoff run -j 2 $$config || exit 1; \
-	  done ) >build/signoff-blocks.log 2>&1 & blocks=$$!; \
-	echo "== signoff run signoff/tundra.toml"; signoff run signoff/tundra.toml; tundra_status=$$?; \
-	wait $$blocks; blocks_status=$$?; \
-	cat build/signoff-blocks.log; \
-	[ $$blocks_status -eq 0 ] || echo "a drawn block's configuration failed" >&2; \
-	[ $$tundra_status -eq 0 ] && [ $$blocks_status -eq 0 ]
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
+	done
 
 # check the operating-point margins at every corner
 # No locked row reads these margins, so signoff run leaves the bench out. Every
