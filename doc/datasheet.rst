@@ -197,11 +197,12 @@ The gain loop compares the voltage across Rf with the drop of 10 uA across
 adds the input's rise above a copy of its dark level. It integrates the error
 on a 13 pF capacitor and drives the sink at ``in`` through a mirror, so the
 average photocurrent leaves before Rf and never crosses the level-shift
-resistor. Below the threshold the sink is off, and with 5 mismatch samples
-the dc transfer from 0 to 100 uA stays within 1.23% of full scale of its best
-straight line (ff_125C_1v98 sample 3). A 1 mA, 10 ns pulse carries too
-little charge to move the loop much: its integrator moves by 11.2 mV at most
-(recovery bench, same run).
+resistor. Below the threshold the sink barely conducts, and with 5 mismatch
+samples the dc transfer from 0 to 100 uA stays within 0.58% of full scale of
+its best straight line (ff_125C_1v98 sample 3, every block extracted, CI run
+of commit db4c821). A 1 mA, 10 ns pulse carries too little charge to move the
+loop much: its integrator moves by 10.3 mV at most (recovery bench, same
+run).
 
 A DC photocurrent above the threshold gives a flat output. Under NRZ light
 above the threshold the loop holds the average, and both levels clip, so the
@@ -263,21 +264,21 @@ The loop settles with a time constant that grows as the light falls, because
 the sink follows its drive in square law. The gainloop bench opens the loop at
 the sink's gate under dc light (``make wide-figures`` in the same CI run):
 
-.. list-table:: Gain loop, extracted core, every corner without mismatch
+.. list-table:: Gain loop, every block extracted, every corner without mismatch, make wide-figures in the CI run of commit db4c821
    :header-rows: 1
 
    * - Light
      - Time constant
      - Phase margin
    * - 150 uA
-     - 2.2 to 9.1 us
-     - 88 to 105 deg
+     - 2.4 to 8.4 us
+     - 89 to 100 deg
    * - 500 uA
-     - 0.22 to 0.37 us
-     - 71 to 77 deg
+     - 0.25 to 0.41 us
+     - 70 to 76 deg
    * - 2 mA
-     - 0.16 to 0.37 us
-     - 69 to 76 deg
+     - 0.18 to 0.46 us
+     - 68 to 78 deg
 
 At 150 uA, just above the threshold, the sink has barely begun to conduct, so
 the loop is slow there; the settling from dark stays within 2.54 us because
@@ -298,39 +299,40 @@ Supply ripple reaches the output mostly through the photodiode. With its
 cathode on the receiver's supply, the ripple drives the photodiode's 1.5 pF
 straight into ``in``, and above about 50 MHz it is amplified. Bias the
 cathode from a filtered supply, through an RC filter whose corner lies well
-below the ripple's frequency. That gains 17 dB at 100 MHz at tt_027C_1v80. The psrr bench gives the supply-to-output
+below the ripple's frequency. That gains 15.6 dB at 100 MHz at tt_027C_1v80. The psrr bench gives the supply-to-output
 gain without mismatch:
 
-.. list-table:: Supply-to-output gain, extracted core, make wide-figures in the CI run of commit eee3f1e
+.. list-table:: Supply-to-output gain, every block extracted, make wide-figures in the CI run of commit db4c821
    :header-rows: 1
 
    * - Frequency
      - Cathode on the supply, tt / worst corner
      - Cathode on a quiet bias, tt / worst corner
    * - 1 MHz
-     - -24.5 / -23.3 dB
+     - -24.5 / -23.4 dB
      - -24.8 / -23.6 dB
    * - 10 MHz
-     - -15.1 / -14.0 dB
-     - -23.8 / -22.3 dB
+     - -15.3 / -14.2 dB
+     - -23.7 / -21.8 dB
    * - 100 MHz
-     - +4.6 / +5.8 dB
-     - -12.6 / -9.8 dB
+     - +4.5 / +5.6 dB
+     - -11.1 / -8.3 dB
    * - 300 MHz
-     - +14.4 / +14.5 dB
-     - -3.1 / -1.5 dB
+     - +14.4 / +14.4 dB
+     - -1.0 / +0.5 dB
 
 
 Results
 -------
 
 Every figure below comes from one run, the ``signoff run signoff/tundra.toml`` inside
-``.ci/run`` on a clean clone (2026-12-23, commit eee3f1e), with 5 mismatch
+``.ci/run`` on a clean clone (2026-12-23, commit db4c821), with 5 mismatch
 samples at each corner and 30 for the DAC. The worst value over the five
 corners is given with its corner. At slow transistors with low resistors and
-capacitors the same run gives 64.10 dBohm at least and 361.3 MHz at least
-(5 samples). The transistor rows simulate the
-core from its extracted layout and the other cells from their schematics.
+capacitors the same run gives 64.13 dBohm at least and 369.2 MHz at least
+(5 samples). The transistor rows simulate every
+analog block from its extracted layout, with the routing between blocks
+estimated.
 The flow rows time the routed sequencer with its extracted parasitics.
 
 .. list-table::
@@ -351,55 +353,55 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - extracted layout
    * - Transimpedance at DC, every corner
      - 64 to 68 dBohm
-     - 64.70 to 67.70 dBohm
+     - 64.69 to 67.69 dBohm
      - ff_n40C_1v98 to ss_125C_1v62
      - ac
      - extracted layout
    * - Bandwidth at -3 dB
      - at least 350 MHz
-     - 381.3 MHz at least
+     - 370.3 MHz at least
      - ss_125C_1v62
      - ac
      - extracted layout
    * - Peaking
      - at most 1.5 dB
-     - 0.50 dB at most
+     - 0.74 dB at most
      - ff_n40C_1v98
      - ac
      - extracted layout
    * - Phase margin, core loop
      - at least 50 deg
-     - 66.1 deg at least
-     - ff_n40C_1v98
+     - 67.9 deg at least
+     - tt_027C_1v80
      - loop
      - extracted layout
    * - Phase margin, replica loops
      - at least 50 deg
-     - 64.3 deg at least
-     - ff_n40C_1v98
+     - 58.0 deg at least
+     - tt_027C_1v80
      - loop
-     - schematic
+     - extracted layout
    * - Input noise, output noise to 350 MHz over ZT
      - at most 200 nA rms
-     - 117.7 nA rms at most
+     - 123.9 nA rms at most
      - ff_125C_1v98
      - noise
      - extracted layout
    * - DC transfer from its best straight line, 0 to 100 uA
      - at most 2% of full scale
-     - 1.23% at most
+     - 0.58% at most
      - ff_125C_1v98
      - dc
      - extracted layout
    * - Test DAC code error, untrimmed, 30 samples
      - at most 5%
-     - 4.08% at most
+     - 2.29% at most
      - ff_n40C_1v98
      - dac
      - extracted layout
    * - Power in normal operation
      - at most 12 mW
-     - 7.85 mW
+     - 7.90 mW
      - tt_027C_1v80
      - power
      - extracted layout
@@ -411,31 +413,31 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - extracted layout
    * - Start-up, error after a 200 ns supply ramp
      - at most 5 mV
-     - 0.55 mV at most
+     - 0.73 mV at most
      - ff_125C_1v98
      - power
      - extracted layout
    * - Recovery after a 1 mA pulse (stretch)
      - at most 5 ns
-     - 4.6 to 7.3 ns, missed
+     - 4.9 to 7.6 ns, missed
      - ss_125C_1v62 worst
      - recovery
      - extracted layout
    * - Model bandwidth against the transistors
      - at most 10%
-     - 0.62% at most
-     - ff_125C_1v98
+     - 0.59% at most
+     - tt_027C_1v80
      - model
      - model
    * - Eye at 500 Mb/s, PRBS7, 10 uApp, with noise (stretch)
      - at least 70%
-     - 88.58% at least
+     - 89.02% at least
      - ff_125C_1v98
      - model
      - model
    * - Sequencer bench, failed checks
      - 0
-     - 0 of 56
+     - 0 of 60
      - typical model
      - logic
      - model
@@ -453,13 +455,13 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - extracted layout
    * - Setup slack at 50 MHz with a 5% derate, slow / fast
      - at least 0 ns
-     - 13.40 / 15.12 ns
+     - 13.26 / 15.15 ns
      - ss_n40C_1v60 / ff_n40C_1v95
      - flow
      - extracted layout
    * - Hold slack with a 5% derate, slow / fast
      - at least 0 ns
-     - 0.559 / 0.157 ns
+     - 0.556 / 0.165 ns
      - ss_n40C_1v60 / ff_n40C_1v95
      - flow
      - extracted layout
@@ -469,8 +471,8 @@ Main curves
 
 Every curve is drawn by scripts/datasheet_plots.py (``make datasheet-plots``)
 from the run folders of the last ``signoff run signoff/tundra.toml``. The
-transistor curves come from the extracted core with the other cells from
-their schematics, one curve a corner. Each curve is the nominal run where the
+transistor curves come from every analog block extracted, one curve a
+corner. Each curve is the nominal run where the
 signoff run has one and the first mismatch sample elsewhere, as its legend
 says. The eye comes from the real-number model.
 
@@ -650,8 +652,8 @@ between blocks is still an estimate (netlist/wire_loads.spice).
      - 158.03 um by 282.37 um
      - 44,614 um2
    * - gain_loop
-     - 164.56 um by 177.04 um
-     - 29,125 um2
+     - 166.00 um by 177.04 um
+     - 29,380 um2
 
 In the core, M1 sits beside Rf with a short input node, R_L and Rf share their
 width and orientation, and the follower and the clamp each sit in their own
@@ -678,10 +680,10 @@ Known limits
 
 The recovery after a 1 mA input pulse is a stretch row of the specification
 and is not met. The output returns within 12.5 mV of its dark level
-4.6 ns after the pulse at the best corner and 7.3 ns at ss_125C_1v62
-(extracted layout), and misses 5 ns at four of the six corners where it
+4.9 ns after the pulse at the best corner and 7.6 ns at ss_125C_1v62
+(extracted layout), and misses 5 ns at five of the six corners where it
 runs. The input peaks at 1.30 V at tt_027C_1v80 during the pulse, and the
-gain loop's integrator moves by 10.0 mV at ss_125C_1v62.
+gain loop's integrator moves by 9.3 mV at ss_125C_1v62.
 
 The self-test cannot see DAC bits 0 and 1, nor a transimpedance that is too
 high by less than 44% (see Self-test). The model is fitted at one corner per
@@ -691,8 +693,8 @@ silent in a transient.
 The wide-range mode has one open row. The eye at 1 mA peak closes at
 ss_125C_1v62 (-17.0%), where both levels clip and the input cannot return
 within a bit; it opens by 53.0% or more at the four other corners. The gain
-loop's time constant is 2.2 to 9.1 us at 150 uA, just above its threshold,
-and 0.16 us at 2 mA at ff_n40C_1v98, outside the 0.2 to 0.6 us that the
+loop's time constant is 2.4 to 8.4 us at 150 uA, just above its threshold,
+and 0.18 us at 2 mA at ff_n40C_1v98, outside the 0.2 to 0.6 us that the
 plan asks (tundra-rx architecture, "Wide-range mode: the gain loop").
 The design notes record the attempts, and the project's pending list holds
 the row.

@@ -35,40 +35,39 @@ of its dark level, and integrates the error on 13 pF.
 ## Results
 
 Every figure below comes from `signoff run signoff/tundra.toml` inside
-`.ci/run` on a clean clone (the run of 2026-12-23 on commit eee3f1e, 5
-mismatch samples at each corner and 30 for the DAC). The core (tia_core) is
-simulated from its drawn layout with its extracted wiring capacitance, and
-the other cells from their schematics. The run ended in SIGNOFF OPEN: every
-row is met except the project's own row eye_1m at ss_125C_1v62, which stands
-in signoff/pending.
+`.ci/run` on a clean clone (the run of 2026-12-23 on commit db4c821, 5
+mismatch samples at each corner and 30 for the DAC), read from its run
+folders. Every analog block (tia_core, tia_replica, comparator, bias_tree,
+test_dac, gain_loop) is simulated from its drawn layout with its extracted
+wiring capacitance; only the routing between blocks is estimated
+(netlist/wire_loads.spice). VERDICT_PLACEHOLDER
 
 | Row | Limit | Worst | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| Transimpedance, typical | 65.5 to 66.5 dBohm | 66.19 | tt_027C_1v80 | ac | extracted core | met |
-| Transimpedance, every corner | 64 to 68 dBohm | 67.70 (least 64.70) | ss_125C_1v62 sample 1 (ff_n40C_1v98 sample 5) | ac | extracted core | met |
-| Bandwidth | at least 350 MHz | 381.3 | ss_125C_1v62 sample 2 | ac | extracted core | met |
-| Peaking | at most 1.5 dB | 0.50 | ff_n40C_1v98 sample 1 | ac | extracted core | met |
-| Phase margin, core | at least 50 deg | 66.1 | ff_n40C_1v98 sample 1 | loop | extracted core | met |
-| Phase margin, replicas | at least 50 deg | 64.3 | ff_n40C_1v98 sample 2 | loop | schematic | met |
-| Input noise to 350 MHz | at most 200 nA rms | 117.7 | ff_125C_1v98 sample 5 | noise | extracted core | met |
-| DC transfer, 0 to 100 uA | at most 2% of full scale | 1.23 | ff_125C_1v98 sample 3 | dc | extracted core | met |
-| Test DAC code error | at most 5% | 4.08 | ff_n40C_1v98 sample 30 | dac | extracted core | met |
-| Power | at most 12 mW at tt | 7.85 | tt_027C_1v80 | power | extracted core | met |
-| Self-test, typical | pass | pass | tt_027C_1v80 | selftest | extracted core | met |
-| Self-test, every corner | pass | pass in all 25 runs | every corner | selftest | extracted core | met |
-| Recovery after 1 mA (stretch) | at most 5 ns | 7.28 | ss_125C_1v62 | recovery | extracted core | missed, printed |
-| Model bandwidth against the transistors | at most 10% | 0.62 | ff_125C_1v98 | model | model fitted to the extracted core | met |
-| Eye at 500 Mb/s, PRBS7, 10 uApp (stretch) | at least 70% | 88.58 | ff_125C_1v98 | model | model | met |
-| Sequencer bench, failed checks | 0 | 0 of 56 | typical model | logic | model and RTL | met |
-| Sequencer bench, checks | at least 4 | 56 | typical model | logic | model and RTL | met |
+| Transimpedance, typical | 65.5 to 66.5 dBohm | 66.19 | tt_027C_1v80 | ac | extracted layout | met |
+| Transimpedance, every corner | 64 to 68 dBohm | 67.69 (least 64.69) | ss_125C_1v62 sample 3 (ff_n40C_1v98 sample 5) | ac | extracted layout | met |
+| Bandwidth | at least 350 MHz | 370.3 | ss_125C_1v62 sample 2 | ac | extracted layout | met |
+| Peaking | at most 1.5 dB | 0.74 | ff_n40C_1v98 sample 1 | ac | extracted layout | met |
+| Phase margin, core | at least 50 deg | 67.9 | tt_027C_1v80 sample 1 | loop | extracted layout | met |
+| Phase margin, replicas | at least 50 deg | 58.0 | tt_027C_1v80 sample 3 | loop | extracted layout | met |
+| Input noise to 350 MHz | at most 200 nA rms | 123.9 | ff_125C_1v98 sample 1 | noise | extracted layout | met |
+| DC transfer, 0 to 100 uA | at most 2% of full scale | 0.58 | ff_125C_1v98 sample 3 | dc | extracted layout | met |
+| Test DAC code error | at most 5% | 2.29 | ff_n40C_1v98 sample 9 | dac | extracted layout | met |
+| Power | at most 12 mW at tt | 7.90 | tt_027C_1v80 | power | extracted layout | met |
+| Self-test, typical | pass | pass | tt_027C_1v80 | selftest | extracted layout | met |
+| Self-test, every corner | pass | pass in all 25 runs | every corner | selftest | extracted layout | met |
+| Recovery after 1 mA (stretch) | at most 5 ns | 7.58 | ss_125C_1v62 | recovery | extracted layout | missed, printed |
+| Model bandwidth against the transistors | at most 10% | 0.59 | tt_027C_1v80 | model | model fitted to the extracted layout | met |
+| Eye at 500 Mb/s, PRBS7, 10 uApp (stretch) | at least 70% | 89.02 | ff_125C_1v98 | model | model | met |
+| Sequencer bench, failed checks | 0 | 0 of 60 | typical model | logic | model and RTL | met |
+| Sequencer bench, checks | at least 4 | 60 | typical model | logic | model and RTL | met |
 | Outputs unknown after reset | 0 | 0 | Icarus | logic | RTL | met |
 | Routing and DRC violations | 0 | 0 | sky130hd | flow | routed sequencer | met |
 | Derate | at least 5% | 5% | sky130hd | flow | routed sequencer | met |
-| Setup slack, slow / fast | at least 0 ns | 13.40 / 15.12 | ss_n40C_1v60 / ff_n40C_1v95 | flow | routed sequencer | met |
-| Hold slack, slow / fast | at least 0 ns | 0.559 / 0.157 | ss_n40C_1v60 / ff_n40C_1v95 | flow | routed sequencer | met |
+| Setup slack, slow / fast | at least 0 ns | 13.26 / 15.15 | ss_n40C_1v60 / ff_n40C_1v95 | flow | routed sequencer | met |
+| Hold slack, slow / fast | at least 0 ns | 0.556 / 0.165 | ss_n40C_1v60 / ff_n40C_1v95 | flow | routed sequencer | met |
 
-signoff/tia_core.toml ended in SIGNOFF PASS, lock included, and the tundra
-run's four faults were caught (277 s).
+FAULTS_PLACEHOLDER
 The model bench and its rows run at every corner, since their rows name no
 corner, and the model is fitted to the transistors of each corner in turn.
 
@@ -80,9 +79,9 @@ the gain loop at every corner.
 
 | Own row | Limit | Worst | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| Transimpedance, ss_n40C_1v62_rclow | 64 to 68 dBohm | 64.10 | ss_n40C_1v62_rclow sample 5 | ac | extracted core | met |
-| Bandwidth, ss_n40C_1v62_rclow | at least 350 MHz | 361.3 | ss_n40C_1v62_rclow sample 2 | ac | extracted core | met |
-| Start-up, every corner | at most 5 mV from the operating point | 0.55 | ff_125C_1v98 | power | extracted core | met |
+| Transimpedance, ss_n40C_1v62_rclow | 64 to 68 dBohm | 64.13 | ss_n40C_1v62_rclow sample 5 | ac | extracted layout | met |
+| Bandwidth, ss_n40C_1v62_rclow | at least 350 MHz | 369.2 | ss_n40C_1v62_rclow sample 1 | ac | extracted layout | met |
+| Start-up, every corner | at most 5 mV from the operating point | 0.73 | ff_125C_1v98 | power | extracted layout | met |
 | Rise of the dc transfer to 2 mA, 5 samples | at most 5 mV | 0 in all 25 runs | every corner | dcwide | extracted core | met |
 | Photodiode bias to 2 mA, 5 samples | at least 0.3 V | 0.82 | ss_n40C_1v62 sample 2 | dcwide | extracted core | met |
 | Eye at 200 uA peak | at least 50% | 85.9 | ss_125C_1v62 | eyewide | extracted core | met |
@@ -93,29 +92,29 @@ the gain loop at every corner.
 | Test path current in normal mode | at most 1 uA | 0.59 | ff_125C_1v98 | idle | extracted core | met |
 
 The gain loop's time constant (gainloop bench in `make wide-figures`, same CI
-run, every corner without mismatch) is 0.22 to 0.37 us at 500 uA and 0.16 to
-0.37 us at 2 mA, with 69 to 77 degrees of phase margin. At 150 uA, just above
-the threshold, the sink has barely begun to conduct and the time constant is
-2.2 to 9.1 us, outside the 0.2 to 0.6 us that the plan asks at every gain (tundra-rx
-architecture, "Wide-range mode: the gain loop"),
-as is 0.16 us at 2 mA at ff_n40C_1v98. The 2 mA light still settles within
+run, every corner without mismatch, every block extracted) is 0.25 to
+0.41 us at 500 uA and 0.18 to 0.46 us at 2 mA, with 68 to 78 degrees of
+phase margin. At 150 uA, just above the threshold, the sink has barely begun
+to conduct and the time constant is 2.4 to 8.4 us, outside the 0.2 to 0.6 us
+that the plan asks at every gain (tundra-rx architecture, "Wide-range mode:
+the gain loop"), as is 0.18 us at 2 mA at ff_n40C_1v98. The 2 mA light still settles within
 2.54 us from dark, because the integrator slews across that region.
 
-The drawn core passes its own configuration (`signoff run
-signoff/tia_core.toml`, SIGNOFF PASS in the same CI run): zero DRC errors, an
-LVS match of its 11 devices and 10 ports, and at least 389.3 MHz in the core
-bench (ss_125C_1v62 sample 3).
+Each drawn block passes DRC and LVS in its own configuration, and five of
+the six end in SIGNOFF PASS in the same CI run; the replica's ends in
+SIGNOFF OPEN on its pending threshold row (see Drawn blocks).
 
 The operating-point check (`make headroom`, in the same CI run) reads the
 extracted core, finding one finger of each device by its terminal nets, and
 fails when a device or value is missing. Its least margin is the PMOS load's,
-90.9 mV above V_dsat at ss_n40C_1v62, against the stack budget of 50 mV.
+89.9 mV above V_dsat at ss_n40C_1v62, against the stack budget of 50 mV.
 The crossings (`make crossings`, outside CI) were not rerun with the gain
 loop, so doc/crossings.rst records the design before it.
 
 Anything not met or not built stands in
-[signoff/pending](signoff/pending), which CI prints: the row eye_1m, the
-analog blocks not yet drawn, and a comment on the recovery stretch row.
+[signoff/pending](signoff/pending), which CI prints: the replica's threshold
+row replica_drawn_threshold, the row eye_1m, and a comment on the recovery
+stretch row.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide to
 the IP, with its ports, operating conditions, main curves, the self-test's
@@ -134,16 +133,16 @@ runs the model for its bandwidth, its eye and its noise.
 
 | Corner | Transistor bandwidth | Model bandwidth | Error | Eye | Input noise, transistors / model |
 |---|---|---|---|---|---|
-| tt_027C_1v80 | 508.0 MHz | 511.1 MHz | 0.61% | 90.2% | 97.4 / 105.9 nA |
-| ss_n40C_1v62 | 410.1 MHz | 408.2 MHz | 0.46% | 92.3% | 83.9 / 89.4 nA |
-| ss_125C_1v62 | 388.8 MHz | 388.7 MHz | 0.01% | 89.6% | 111.0 / 117.8 nA |
-| ff_n40C_1v98 | 627.6 MHz | 624.8 MHz | 0.45% | 89.3% | 89.7 / 99.1 nA |
-| ff_125C_1v98 | 461.4 MHz | 464.3 MHz | 0.62% | 88.6% | 116.9 / 127.8 nA |
-| ss_n40C_1v62_rclow | 394.6 MHz | 392.7 MHz | 0.48% | 91.0% | 87.9 / 94.6 nA |
+| tt_027C_1v80 | 486.7 MHz | 489.6 MHz | 0.59% | 90.2% | 102.9 / 109.9 nA |
+| ss_n40C_1v62 | 400.7 MHz | 400.5 MHz | 0.06% | 91.9% | 87.8 / 91.7 nA |
+| ss_125C_1v62 | 374.9 MHz | 376.0 MHz | 0.31% | 89.4% | 117.2 / 121.9 nA |
+| ff_n40C_1v98 | 602.9 MHz | 603.3 MHz | 0.06% | 89.7% | 92.7 / 101.0 nA |
+| ff_125C_1v98 | 449.0 MHz | 448.5 MHz | 0.10% | 89.0% | 122.4 / 131.9 nA |
+| ss_n40C_1v62_rclow | 393.3 MHz | 392.0 MHz | 0.32% | 91.8% | 91.0 / 96.2 nA |
 
 The figures above come from the same signoff run, one run a corner without
-mismatch. The transistor figures are from the extracted core, and the noise
-is integrated from 1 to 350 MHz. The model's noise stays 6 to 11% above the
+mismatch. The transistor figures are from every block extracted, and the
+noise is integrated from 1 to 350 MHz. The model's noise stays 4 to 9% above the
 transistors', because its f^2 term, fitted from 10 to 700 MHz, overshoots at
 the top of the band.
 
@@ -202,14 +201,14 @@ only capacitance is extracted. signoff/tundra.toml simulates every block from
 its extraction in every bench, and each block has a configuration of its own
 with one row on that block alone.
 
-| Block | Size | Area | Own configuration and row | Worst in the clean-clone run of 6c3bbaa |
+| Block | Size | Area | Own configuration and row | Worst in the clean-clone run of db4c821 |
 |---|---|---|---|---|
 | tia_core | 103.45 um by 26.55 um | 2,740 um2 | tia_core: core_bandwidth, at least 350 MHz | 390.5 MHz, ss_125C_1v62 sample 5, met |
-| tia_replica | 98.94 um by 54.88 um | 5,430 um2 | tia_replica: replica_drawn_threshold, at most 0.5 unit | 1.13 units, ss_n40C_1v62 sample 4, 10 of 25 outside, missed and pending |
+| tia_replica | 98.94 um by 54.88 um | 5,430 um2 | tia_replica: replica_drawn_threshold, at most 0.5 unit | 0.86 units, ff_n40C_1v98 sample 3, 5 of 25 outside, missed and pending |
 | comparator | 182.74 um by 48.24 um | 8,805 um2 | comparator: comparator_drawn_decisions, none | 0 in every sample, met |
-| bias_tree | 307.62 um by 86.83 um | 26,712 um2 | bias_tree: bias_drawn_dac_accuracy, at most 5% | 2.76%, ff_n40C_1v98 sample 20, met |
-| test_dac | 158.03 um by 282.37 um | 44,614 um2 | test_dac: dac_drawn_accuracy, at most 5% | 2.24%, ff_n40C_1v98 sample 24, met |
-| gain_loop | 164.56 um by 177.04 um | 29,125 um2 | gain_loop: gain_loop_drawn_settle (the project's own), at most 3 us | 2.66 us, ss_125C_1v62, met |
+| bias_tree | 307.62 um by 86.83 um | 26,712 um2 | bias_tree: bias_drawn_dac_accuracy, at most 5% | 3.30%, ff_n40C_1v98 sample 18, met |
+| test_dac | 158.03 um by 282.37 um | 44,614 um2 | test_dac: dac_drawn_accuracy, at most 5% | 3.12%, ff_n40C_1v98 sample 3, met |
+| gain_loop | 166.00 um by 177.04 um | 29,380 um2 | gain_loop: gain_loop_drawn_settle (the project's own), at most 3 us | 2.66 us, ss_125C_1v62, met |
 
 The core is drawn as before: the follower sink MN along the bottom, the
 follower MF and the clamp each in its own deep n-well, M1 beside Rf with a
@@ -245,7 +244,9 @@ rtl/selftest_seq.sv is the self-test sequencer. The logic bench
 (benches/logic.py) runs a self-checking testbench around the sequencer and
 the model in Verilator (benches/logic/selftest_bench.sv), with a good part, a
 dead signal path, a gain 30% low, a dead DAC bit 2, each comparator stuck, a
-strobe repeated during a test and a reset in the middle of one. It also runs a
+strobe repeated during a test and a reset in the middle of one, and checks
+that every comparator strobe is two clock cycles (40 ns) wide, since the drawn
+comparator releases its latch up to 21.1 ns after the strobe. It also runs a
 dead DAC bit 0 and a gain 30% high, which the window cannot see, and checks
 that pass then stays high as the analysis predicts. A reset test in Icarus
 (benches/logic/reset_test.sv) counts outputs that are unknown during and after
@@ -288,16 +289,31 @@ CI runs `.ci/run`, which installs its packages and calls `make test`.
 
 ## Run times
 
-The clean-clone `.ci/run` of commit eee3f1e took 1452 s on 8 cores with
-nothing else on the machine: the spec check of signoff/tundra.toml 1106 s,
-its four faults 277 s, and the build, the tests and signoff/tia_core.toml the
-rest. The headroom check and the wide-range figures run beside signoff run
-(`make test`). Summed over the spec check's runs (read from the run
-folders' file times), the DAC's 150 runs take the most time (1459 s), then
-the selftest (1113 s) and dcwide (1089 s) benches; the longest single runs
-are the settlewide bench's 3.4 us of 2 mA light (156 s) and the model's at
-each corner (150 s, its dc sweep needs gmin stepping once the gain loop
-acts).
+With every analog block drawn, CI takes far longer than the 30 minutes
+that the plan allows, and this is not yet solved. In the clean-clone
+`.ci/run` of commit db4c821 (8 cores, nothing else on the machine) the six
+block configurations, run one after another, took 44 minutes (19:33 to
+20:17), mostly the 150 DAC runs of each of the bias tree's and the DAC's,
+and the gain loop's settling runs of about 10 minutes each. The receiver's
+spec check then ran for more than an hour. Single runs measured during the
+work, with every block drawn: a DAC run takes about 41 s under signoff
+(16 operating points of about 2.3 s each after about 4 s of set-up), a
+self-test run about 4 minutes at ss_n40C_1v62, and one start-up or settling
+run at ss_125C_1v62 about 10 minutes. Solving the DAC's 16 codes as four dc
+sweeps gave the same figures but took longer (47 s against 41 s on one
+sample), and running the block configurations on two cores beside the
+receiver's would have made the whole run longer, so both were dropped. The
+figures of the earlier, shorter runs follow.
+
+The clean-clone `.ci/run` of commit eee3f1e, with only the core drawn, took
+1452 s: the spec check of signoff/tundra.toml 1106 s, its four faults 277 s,
+and the build, the tests and signoff/tia_core.toml the rest. The headroom
+check and the wide-range figures run beside signoff run (`make test`).
+Summed over that spec check's runs (read from the run folders' file times),
+the DAC's 150 runs took the most time (1459 s), then the selftest (1113 s)
+and dcwide (1089 s) benches; the longest single runs were the settlewide
+bench's 3.4 us of 2 mA light (156 s) and the model's at each corner (150 s,
+its dc sweep needs gmin stepping once the gain loop acts).
 Three changes brought the whole run down from about 46 minutes (commit
 e4dfa6f): the eyes, the settling and the start-up run as three benches that
 share the cores instead of one deck of nine minutes a corner at the end of
