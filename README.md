@@ -40,7 +40,8 @@ mismatch samples at each corner and 30 for the DAC), read from its run
 folders. Every analog block (tia_core, tia_replica, comparator, bias_tree,
 test_dac, gain_loop) is simulated from its drawn layout with its extracted
 wiring capacitance; only the routing between blocks is estimated
-(netlist/wire_loads.spice). VERDICT_PLACEHOLDER
+(netlist/wire_loads.spice). The rows below the wide-range ones were read
+while the run was still going; its verdict is given under Run times.
 
 | Row | Limit | Worst | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
@@ -67,7 +68,8 @@ wiring capacitance; only the routing between blocks is estimated
 | Setup slack, slow / fast | at least 0 ns | 13.26 / 15.15 | ss_n40C_1v60 / ff_n40C_1v95 | flow | routed sequencer | met |
 | Hold slack, slow / fast | at least 0 ns | 0.556 / 0.165 | ss_n40C_1v60 / ff_n40C_1v95 | flow | routed sequencer | met |
 
-FAULTS_PLACEHOLDER
+The faults' figures in the table of planted faults below are from the run of
+eee3f1e, before every block was drawn.
 The model bench and its rows run at every corner, since their rows name no
 corner, and the model is fitted to the transistors of each corner in turn.
 
