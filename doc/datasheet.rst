@@ -209,7 +209,7 @@ above the threshold the loop holds the average, and both levels clip, so the
 output swings between the stage's floor and its top. The eye is judged
 against that swing.
 
-.. list-table:: Wide-range figures, extracted core, clean-clone CI run of 2026-12-23 on commit eee3f1e
+.. list-table:: Wide-range figures, every block extracted, clean-clone CI run of 2026-12-23 on commit db4c821
    :header-rows: 1
    :widths: 40 18 22 20
 
@@ -223,19 +223,19 @@ against that swing.
      - every corner
    * - Least reverse bias of the photodiode, 5 samples
      - at least 0.3 V
-     - 0.82 V
+     - 0.81 V
      - ss_n40C_1v62
    * - Eye at 200 uA peak
      - at least 50%
-     - 85.9%
+     - 84.6%
      - ss_125C_1v62
    * - Eye at 1 mA peak
      - at least 50%
-     - -17.0%, missed (53.0% at ss_n40C_1v62, the least elsewhere)
+     - -17.9%, missed (45.3% at ss_n40C_1v62, also missed; 62.6% or more elsewhere)
      - ss_125C_1v62
    * - Eye at 2 mA peak
      - at least 50%
-     - 56.8%
+     - 60.3%
      - ff_n40C_1v98
    * - Settling from dark under 2 mA light
      - at most 3 us
@@ -691,8 +691,9 @@ run, and its noise is an estimate from .noise, since ngspice's devices are
 silent in a transient.
 
 The wide-range mode has one open row. The eye at 1 mA peak closes at
-ss_125C_1v62 (-17.0%), where both levels clip and the input cannot return
-within a bit; it opens by 53.0% or more at the four other corners. The gain
+ss_125C_1v62 (-17.9%), where both levels clip and the input cannot return
+within a bit, and opens by only 45.3% at ss_n40C_1v62, with every block
+drawn; it opens by 62.6% or more at the three other corners. The gain
 loop's time constant is 2.4 to 8.4 us at 150 uA, just above its threshold,
 and 0.18 us at 2 mA at ff_n40C_1v98, outside the 0.2 to 0.6 us that the
 plan asks (tundra-rx architecture, "Wide-range mode: the gain loop").

@@ -544,3 +544,14 @@ which halves its mismatch. In 24 schematic samples at ff_125C_1v98 the worst
 linearity went from 2.71% to 1.68%, and with every block drawn the 5 samples
 of the row read at most 0.58% (``signoff sim``). The knee itself is still
 soft: the worst of the 24 schematic samples is 0.32 points under the limit.
+
+The 1 mA eye at ss_n40C_1v62 with every block drawn
+---------------------------------------------------
+
+With only the core drawn, the dark-level copy at 1.33 times the input's
+density opened the 1 mA eye to 53.0% at ss_n40C_1v62 (see the note on the
+copy's density). With every block drawn it opens by only 45.3% there, and
+-17.9% at ss_125C_1v62 as before (clean-clone run of db4c821); the run of
+6c3bbaa, before the copy became four fingers, already had two corners under
+50%. The cause at ss_n40C_1v62 was not looked into. The row stays in the
+pending list with both figures.

@@ -84,11 +84,11 @@ the gain loop at every corner.
 | Transimpedance, ss_n40C_1v62_rclow | 64 to 68 dBohm | 64.13 | ss_n40C_1v62_rclow sample 5 | ac | extracted layout | met |
 | Bandwidth, ss_n40C_1v62_rclow | at least 350 MHz | 369.2 | ss_n40C_1v62_rclow sample 1 | ac | extracted layout | met |
 | Start-up, every corner | at most 5 mV from the operating point | 0.73 | ff_125C_1v98 | power | extracted layout | met |
-| Rise of the dc transfer to 2 mA, 5 samples | at most 5 mV | 0 in all 25 runs | every corner | dcwide | extracted core | met |
-| Photodiode bias to 2 mA, 5 samples | at least 0.3 V | 0.82 | ss_n40C_1v62 sample 2 | dcwide | extracted core | met |
-| Eye at 200 uA peak | at least 50% | 85.9 | ss_125C_1v62 | eyewide | extracted core | met |
-| Eye at 1 mA peak | at least 50% | -17.0 (53.0 at ss_n40C_1v62, the least elsewhere) | ss_125C_1v62 | eyewide | extracted core | missed, pending |
-| Eye at 2 mA peak | at least 50% | 56.8 | ff_n40C_1v98 | eyewide | extracted core | met |
+| Rise of the dc transfer to 2 mA, 5 samples | at most 5 mV | 0 in all 25 runs | every corner | dcwide | extracted layout | met |
+| Photodiode bias to 2 mA, 5 samples | at least 0.3 V | 0.81 | ss_n40C_1v62 sample 3 | dcwide | extracted layout | met |
+| Eye at 200 uA peak | at least 50% | 84.6 | ss_125C_1v62 | eyewide | extracted layout | met |
+| Eye at 1 mA peak | at least 50% | -17.9 (45.3 at ss_n40C_1v62, 62.6 or more at the other three corners) | ss_125C_1v62 | eyewide | extracted layout | missed at two corners, pending |
+| Eye at 2 mA peak | at least 50% | 60.3 | ff_n40C_1v98 | eyewide | extracted layout | met |
 | Settling under 2 mA from dark | at most 3 us | 2.54 | ss_125C_1v62 | settlewide | extracted core | met |
 | Start-up under 2 mA of light | at most 3 us | 2.51 | ss_125C_1v62 | startwide | extracted core | met |
 | Test path current in normal mode | at most 1 uA | 0.59 | ff_125C_1v98 | idle | extracted core | met |
