@@ -239,15 +239,15 @@ against that swing.
      - ff_n40C_1v98
    * - Settling from dark under 2 mA light
      - at most 3 us
-     - 2.54 us (1.78 us at best)
+     - 2.71 us (1.91 us at best)
      - ss_125C_1v62
    * - Settling from a supply ramp under 2 mA light
      - at most 3 us
-     - 2.51 us (1.75 us at best)
+     - 2.74 us
      - ss_125C_1v62
    * - Receiver power in the dark and under 2 mA, photocurrent excluded
      - 
-     - 8.15 and 8.28 mW
+     - 7.78 and 7.95 mW
      - tt_027C_1v80 sample 1
    * - Current of the test path in normal mode
      - at most 1 uA
@@ -281,10 +281,11 @@ the sink's gate under dc light (``make wide-figures`` in the same CI run):
      - 68 to 78 deg
 
 At 150 uA, just above the threshold, the sink has barely begun to conduct, so
-the loop is slow there; the settling from dark stays within 2.54 us because
+the loop is slow there; the settling from dark stays within 2.71 us because
 the integrator slews across that region. At the end of the start-up record
-under 2 mA (3 us) the eye reads 30.6% at ss_125C_1v62 and 46.3% at
-ss_n40C_1v62 against 64.4% and 63.2% for the eye from the operating point,
+under 2 mA (3.3 us) the eye reads 27.8% at ss_125C_1v62 and 40.9% at
+ss_n40C_1v62 against 60.9% and 61.4% for the eye from the operating point
+(every block extracted, CI run of commit db4c821),
 because the levels still creep after the swing has settled.
 
 

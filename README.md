@@ -89,9 +89,9 @@ the gain loop at every corner.
 | Eye at 200 uA peak | at least 50% | 84.6 | ss_125C_1v62 | eyewide | extracted layout | met |
 | Eye at 1 mA peak | at least 50% | -17.9 (45.3 at ss_n40C_1v62, 62.6 or more at the other three corners) | ss_125C_1v62 | eyewide | extracted layout | missed at two corners, pending |
 | Eye at 2 mA peak | at least 50% | 60.3 | ff_n40C_1v98 | eyewide | extracted layout | met |
-| Settling under 2 mA from dark | at most 3 us | 2.54 | ss_125C_1v62 | settlewide | extracted core | met |
-| Start-up under 2 mA of light | at most 3 us | 2.51 | ss_125C_1v62 | startwide | extracted core | met |
-| Test path current in normal mode | at most 1 uA | 0.59 | ff_125C_1v98 | idle | extracted core | met |
+| Settling under 2 mA from dark | at most 3 us | 2.71 | ss_125C_1v62 | settlewide | extracted layout | met |
+| Start-up under 2 mA of light | at most 3 us | 2.74 | ss_125C_1v62 | startwide | extracted layout | met |
+| Test path current in normal mode | at most 1 uA | 0.60 | ff_125C_1v98 | idle | extracted layout | met |
 
 The gain loop's time constant (gainloop bench in `make wide-figures`, same CI
 run, every corner without mismatch, every block extracted) is 0.25 to
@@ -100,7 +100,7 @@ phase margin. At 150 uA, just above the threshold, the sink has barely begun
 to conduct and the time constant is 2.4 to 8.4 us, outside the 0.2 to 0.6 us
 that the plan asks at every gain (tundra-rx architecture, "Wide-range mode:
 the gain loop"), as is 0.18 us at 2 mA at ff_n40C_1v98. The 2 mA light still settles within
-2.54 us from dark, because the integrator slews across that region.
+2.71 us from dark, because the integrator slews across that region.
 
 Each drawn block passes DRC and LVS in its own configuration, and five of
 the six end in SIGNOFF PASS in the same CI run; the replica's ends in
