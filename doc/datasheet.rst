@@ -251,7 +251,7 @@ against that swing.
      - tt_027C_1v80 sample 1
    * - Current of the test path in normal mode
      - at most 1 uA
-     - 0.59 uA
+     - 0.60 uA
      - ff_125C_1v98
 
 .. image:: plots/overload_transfer.png
