@@ -40,8 +40,10 @@ mismatch samples at each corner and 30 for the DAC), read from its run
 folders. Every analog block (tia_core, tia_replica, comparator, bias_tree,
 test_dac, gain_loop) is simulated from its drawn layout with its extracted
 wiring capacitance; only the routing between blocks is estimated
-(netlist/wire_loads.spice). The rows below the wide-range ones were read
-while the run was still going; its verdict is given under Run times.
+(netlist/wire_loads.spice). The spec check ended OPEN with 32 of 33 rows
+met: only the project's own row eye_1m misses, at ss_125C_1v62 and
+ss_n40C_1v62, and it stands in signoff/pending. The run's faults had not
+ended when this table was written (see Run times).
 
 | Row | Limit | Worst | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
@@ -297,7 +299,7 @@ that the plan allows, and this is not yet solved. In the clean-clone
 block configurations, run one after another, took 44 minutes (19:33 to
 20:17), mostly the 150 DAC runs of each of the bias tree's and the DAC's,
 and the gain loop's settling runs of about 10 minutes each. The receiver's
-spec check then ran for more than an hour. Single runs measured during the
+spec check then took 5606 s (93 minutes), and its faults ran after it. Single runs measured during the
 work, with every block drawn: a DAC run takes about 41 s under signoff
 (16 operating points of about 2.3 s each after about 4 s of set-up), a
 self-test run about 4 minutes at ss_n40C_1v62, and one start-up or settling
