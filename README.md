@@ -42,8 +42,7 @@ test_dac, gain_loop) is simulated from its drawn layout with its extracted
 wiring capacitance; only the routing between blocks is estimated
 (netlist/wire_loads.spice). The spec check ended OPEN with 32 of 33 rows
 met: only the project's own row eye_1m misses, at ss_125C_1v62 and
-ss_n40C_1v62, and it stands in signoff/pending. The run's faults had not
-ended when this table was written (see Run times).
+ss_n40C_1v62, and it stands in signoff/pending. The whole `.ci/run` passed.
 
 | Row | Limit | Worst | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
@@ -70,8 +69,9 @@ ended when this table was written (see Run times).
 | Setup slack, slow / fast | at least 0 ns | 13.26 / 15.15 | ss_n40C_1v60 / ff_n40C_1v95 | flow | routed sequencer | met |
 | Hold slack, slow / fast | at least 0 ns | 0.556 / 0.165 | ss_n40C_1v60 / ff_n40C_1v95 | flow | routed sequencer | met |
 
-The faults' figures in the table of planted faults below are from the run of
-eee3f1e, before every block was drawn.
+In the same run signoff/tundra.toml ended in SIGNOFF OPEN (lock and faults
+passed, spec open on eye_1m), and its four faults were caught (1349 s); the
+table of planted faults below gives their figures.
 The model bench and its rows run at every corner, since their rows name no
 corner, and the model is fitted to the transistors of each corner in turn.
 
@@ -158,10 +158,10 @@ CI.
 | Fault | Configuration | Fails | Figure under the fault |
 |---|---|---|---|
 | Rf at half its length in schematic and layout | tundra | zt_typical | 61.17 dBohm at tt_027C_1v80 |
-| R_L at half its length in schematic and layout | tundra | bandwidth | 298.7 MHz at ss_125C_1v62 sample 2, 10 of 25 runs below 350 MHz |
+| R_L at half its length in schematic and layout | tundra | bandwidth | 304.4 MHz at ss_125C_1v62 sample 2, 10 of 25 runs below 350 MHz |
 | the sequencer judges only three of the four decisions | tundra | logic_bench | 2 failed checks (gain 30% low, above_lo stuck at 1) |
 | the follower without its deep n-well | tia_core | lvs | LVS mismatch |
-| the gain loop's mirror diode with four fingers | tundra | overload_rise | the sink runs out of range and the output folds back: 72.7 to 290.8 mV of rise, all 25 runs over 5 mV |
+| the gain loop's mirror diode with four fingers | tundra | overload_rise | the sink runs out of range and the output folds back: 73.8 to 310.9 mV of rise, all 25 runs over 5 mV |
 
 The R_L fault halves the loop gain, and the model follows it. `make
 fault-model` runs the model bench on a copy with the fault at tt_027C_1v80,
@@ -299,7 +299,8 @@ that the plan allows, and this is not yet solved. In the clean-clone
 block configurations, run one after another, took 44 minutes (19:33 to
 20:17), mostly the 150 DAC runs of each of the bias tree's and the DAC's,
 and the gain loop's settling runs of about 10 minutes each. The receiver's
-spec check then took 5606 s (93 minutes), and its faults ran after it. Single runs measured during the
+spec check then took 5606 s (93 minutes) and its four faults 1349 s; the
+whole `.ci/run` took 9693 s. Single runs measured during the
 work, with every block drawn: a DAC run takes about 41 s under signoff
 (16 operating points of about 2.3 s each after about 4 s of set-up), a
 self-test run about 4 minutes at ss_n40C_1v62, and one start-up or settling
