@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac loop noise dc dac power selftest recovery op model logic dcwide eyewide settlewide startwide psrr gainloop window idle
 CORNERS := tt_027C_1v80 ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
-.PHONY: wide-figures all netlists stimuli cosim model logic flow fault-model datasheet-plots layout layout-picture check-tools sim test unit signoff headroom pending crossings clean
+.PHONY: extracted wide-figures all netlists stimuli cosim model logic flow fault-model datasheet-plots layout layout-picture check-tools sim test unit signoff headroom pending crossings clean
 
 all: sim
 
@@ -43,6 +43,21 @@ layout: | check-tools
 	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$cell.tcl </dev/null >build/layout/$$cell.log 2>&1 || { tail -n 20 build/layout/$$cell.log >&2; exit 1; }; \
 	  test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log >&2; echo "magic wrote no build/layout/$$cell.gds" >&2; exit 1; }; \
 	  grep "^$$cell:" build/layout/$$cell.log; \
+	done
+
+# extract every drawn block and merge its parallel fingers
+# signoff extract writes Magic's extraction of each block (one line a finger,
+# with the wiring capacitance) to build/extracted; merge_fingers.py puts the
+# fingers of each transistor on one line in build/merged, which the
+# configurations in signoff/ name as each block's extraction. ngspice then
+# evaluates 225 transistor lines for the whole receiver in place of 1,169
+# fingers.
+extracted: netlists layout
+	@rm -rf build/extracted build/merged && mkdir -p build/merged
+	@signoff extract layout/extraction.toml --to build/extracted >build/extracted.log 2>&1 || { cat build/extracted.log >&2; exit 1; }
+	@for cell in $(CELLS); do \
+	  test -s build/extracted/$$cell.spice || { cat build/extracted.log >&2; echo "no extraction of $$cell" >&2; exit 1; }; \
+	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
 # draw the committed picture of the layout
@@ -82,7 +97,7 @@ build/logic/obj/selftest_bench: rtl/selftest_seq.sv model/tundra_rx_model.sv ben
 	  rtl/selftest_seq.sv model/tundra_rx_model.sv benches/logic/selftest_bench.sv >build/logic/verilator.log 2>&1 || { tail -n 20 build/logic/verilator.log >&2; exit 1; }
 
 # run every bench at typical and print the rows
-sim: netlists stimuli cosim model logic layout
+sim: netlists stimuli cosim model logic layout extracted
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench"; signoff sim signoff/tundra.toml $$bench --corner tt_027C_1v80 || exit 1; \
 	done
@@ -98,9 +113,9 @@ sim: netlists stimuli cosim model logic layout
 # drawing the layout again under signoff run), and fill the cores that the
 # last benches of signoff run leave idle. Each log is printed when all three
 # have ended, and any failure fails the target.
-test: netlists stimuli cosim model logic layout unit
-	@$(MAKE) --no-print-directory -o netlists -o stimuli -o layout headroom >build/headroom.log 2>&1 & headroom=$$!; \
-	$(MAKE) --no-print-directory -o netlists -o stimuli -o layout wide-figures >build/wide-figures.log 2>&1 & wide=$$!; \
+test: netlists stimuli cosim model logic layout extracted unit
+	@$(MAKE) --no-print-directory -o netlists -o stimuli -o layout -o extracted headroom >build/headroom.log 2>&1 & headroom=$$!; \
+	$(MAKE) --no-print-directory -o netlists -o stimuli -o layout -o extracted wide-figures >build/wide-figures.log 2>&1 & wide=$$!; \
 	$(MAKE) --no-print-directory signoff; signoff_status=$$?; \
 	wait $$headroom; headroom_status=$$?; wait $$wide; wide_status=$$?; \
 	cat build/headroom.log build/wide-figures.log; \
@@ -123,7 +138,7 @@ signoff:
 # No locked row reads these margins, so signoff run leaves the bench out. Every
 # stacked device must keep the stack budget of 50 mV above V_dsat. The bench
 # finds one finger of each device of the extracted core by its terminals.
-headroom: netlists layout
+headroom: netlists layout extracted
 	@for corner in $(CORNERS); do \
 	  echo "== operating point at $$corner"; \
 	  output=$$(signoff sim signoff/tundra.toml op --corner $$corner --samples 0) || { echo "$$output" >&2; exit 1; }; \
@@ -136,7 +151,7 @@ headroom: netlists layout
 # Supply rejection, the gain loop's own loop and the window's thresholds are
 # datasheet figures, so signoff run leaves their benches out. The three loops
 # run side by side, each in its own run folder.
-wide-figures: netlists stimuli layout
+wide-figures: netlists stimuli layout extracted
 	@pids=; for bench in psrr gainloop window; do \
 	  ( for corner in $(CORNERS); do \
 	      output=$$(signoff sim signoff/tundra.toml $$bench --corner $$corner --samples 0 2>&1) || { echo "$$output"; echo "$$bench failed at $$corner"; exit 1; }; \
@@ -148,7 +163,7 @@ wide-figures: netlists stimuli layout
 	exit $$failed
 
 # run the benches at the crossings of the supply, temperature and process ranges
-crossings: netlists cosim layout
+crossings: netlists cosim layout extracted
 	@$(PYTHON) scripts/crossings.py
 
 # run the sequencer's OpenROAD flow and time it at the slow and fast corners
@@ -162,7 +177,7 @@ flow:
 fault-model:
 	@rm -rf build/fault-model && mkdir -p build/fault-model
 	@git ls-files | tar cf - -T - | tar xf - -C build/fault-model
-	@cd build/fault-model && patch -s -p1 <tests/faults/rl_half_length.patch && $(MAKE) -s netlists layout model
+	@cd build/fault-model && patch -s -p1 <tests/faults/rl_half_length.patch && $(MAKE) -s netlists layout extracted model
 	@echo "== model bench with R_L at half length"
 	@cd build/fault-model && signoff sim signoff/tundra.toml model --corner tt_027C_1v80 --samples 0 | head -n 1
 

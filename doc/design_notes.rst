@@ -555,3 +555,41 @@ copy's density). With every block drawn it opens by only 45.3% there, and
 6c3bbaa, before the copy became four fingers, already had two corners under
 50%. The cause at ss_n40C_1v62 was not looked into. The row stays in the
 pending list with both figures.
+
+Simulation time with every block drawn
+--------------------------------------
+
+With every block drawn the clean-clone CI of db4c821 took 9693 s, against
+1452 s with only the core drawn. Cause: Magic's extraction writes one
+transistor line for each drawn finger, 1,169 fingers for the whole receiver,
+and ngspice evaluates every
+line as its own BSIM4 instance at every Newton iteration. The iterations also
+stay many: under the HSPICE compatibility that signoff sets, each point of a
+dc sweep is solved as a new operating point, so a DAC run (16 operating
+points) or a dcwide run (41 points) costs 200 to 700 iterations a point.
+Tried and dropped: a larger itl1 (300) saved 35% of a DAC run on its own; a
+larger itl2 (1000) or a finer dc sweep (10 uA) made dcwide slower (90,162 and
+137,367 iterations against 28,182); the DAC's codes stepped in one transient
+were no faster and not settled to 0.05 uA.
+
+Fix: ``make extracted`` runs ``signoff extract`` on the six layouts and
+scripts/merge_fingers.py puts the fingers of each transistor (same model,
+gate, body, length and finger width, source and drain on the same two nets)
+on one line with nf fingers, the summed width and the summed junction areas
+and perimeters. The wiring capacitance stays as extracted. Every
+configuration names these netlists as the blocks' extraction, and signoff
+run checks each against its schematic and against Magic's capacitance (pex
+and lvs pass on tia_core's configuration). The whole receiver is then 225
+transistor lines. The kit's model takes the bin from w/nf, the drain
+resistance from nf/w and the mismatch from the whole gate area, so a merged
+transistor has the spread of the average of its fingers; the draws are in
+another order, so each sample's figures move within the spread.
+
+Checked with ``signoff sim`` at tt_027C_1v80 without mismatch, finger by
+finger against merged: transimpedance 66.187 dBohm in both, bandwidth 486.84
+against 486.21 MHz, peaking 0.646 against 0.664 dB, DAC error 0.352% in both,
+nonlinearity 0.0765 against 0.0764%, input noise 103.2 against 103.6 nA,
+power 7.898 mW in both, and recovery 6.725 against 6.775 ns. At idle a dcwide
+run took 47 s (``signoff sim``) against 147 s for the ngspice run alone
+finger by finger; a settling run at ss_125C_1v62 148 s against about 10
+minutes, and a self-test run at ss_n40C_1v62 56 s against about 4 minutes.
