@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 720 450 0 0 {name=l44 lab=out}
 C {devices/lab_pin.sym} 720 510 0 0 {name=l45 lab=rs13}
 C {devices/lab_pin.sym} 700 480 0 0 {name=l46 lab=vss}
 T {copy of RF} 780 515 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 480 0 0 {name=MRS[3:0] L=0.35 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1080 480 0 0 {name=MRS L=0.35 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 1060 480 0 0 {name=l48 lab=vbp}
 C {devices/lab_pin.sym} 1100 510 0 0 {name=l49 lab=rref}
 C {devices/lab_pin.sym} 1100 480 0 0 {name=l50 lab=vdd}
 T {40 uA into the dark-level copy, four units of 10 uA} 1140 515 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MREF[3:0] L=0.15 W=1.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MREF L=0.15 W=7.2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

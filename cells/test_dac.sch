@@ -10,7 +10,7 @@ C {devices/ipin.sym} -400 40 0 0 {name=p3 lab=test_en}
 C {devices/iopin.sym} -400 60 0 0 {name=p4 lab=iout}
 C {devices/iopin.sym} -400 80 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 100 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MSR[3:0] L=5 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MSR L=5 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=xr}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vbp}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {W L = 50 um2 for a unit sigma near 0.5%, W/L = 2 keeps V_sd near 0.2 V} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MCR[3:0] L=0.5 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MCR L=0.5 W=80 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 820 570 0 0 {name=l63 lab=y0}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l65 lab=codebuf[0]}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l66 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MS1[1:0] L=5 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MS1 L=5 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 1620 30 0 0 {name=l68 lab=x1}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l69 lab=vbp}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l70 lab=vdd}
 T {2 unit sources for bit 1} 1660 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MC1[1:0] L=0.5 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MC1 L=0.5 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 1620 570 0 0 {name=l79 lab=y1}
 C {devices/lab_pin.sym} 1620 630 0 0 {name=l80 lab=vss}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l81 lab=codebuf[1]}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l82 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MS2[3:0] L=5 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MS2 L=5 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 2420 30 0 0 {name=l84 lab=x2}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l85 lab=vbp}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l86 lab=vdd}
 T {4 unit sources for bit 2} 2460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=MC2[3:0] L=0.5 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=MC2 L=0.5 W=80 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -221,7 +221,7 @@ C {devices/lab_pin.sym} 2420 570 0 0 {name=l95 lab=y2}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l96 lab=vss}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l97 lab=codebuf[2]}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l98 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MS3[7:0] L=5 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MS3 L=5 W=80 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -230,7 +230,7 @@ C {devices/lab_pin.sym} 3220 30 0 0 {name=l100 lab=x3}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l101 lab=vbp}
 C {devices/lab_pin.sym} 3220 0 0 0 {name=l102 lab=vdd}
 T {8 unit sources for bit 3} 3260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 200 0 0 {name=MC3[7:0] L=0.5 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3200 200 0 0 {name=MC3 L=0.5 W=160 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -306,7 +306,7 @@ C {devices/lab_pin.sym} 4820 230 0 0 {name=l136 lab=dac_out}
 C {devices/lab_pin.sym} 4780 200 0 0 {name=l137 lab=test_en}
 C {devices/lab_pin.sym} 4820 200 0 0 {name=l138 lab=vdd}
 T {Holds dac_out at vdd when idle so the switch drain junction stays reverse biased. Long L limits its leakage in test mode} 4860 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5200 0 0 0 {name=MSD[22:0] L=5 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 5200 0 0 0 {name=MSD L=5 W=230 nf=23 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 5220 30 0 0 {name=l140 lab=vdd}
 C {devices/lab_pin.sym} 5180 0 0 0 {name=l141 lab=vdd}
 C {devices/lab_pin.sym} 5220 0 0 0 {name=l142 lab=vdd}
 T {Dummy unit sources of the array's ring and its one inner spare, every terminal on vdd as drawn} 5260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5200 200 0 0 {name=MCD[22:0] L=0.5 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 5200 200 0 0 {name=MCD L=0.5 W=460 nf=23 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

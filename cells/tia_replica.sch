@@ -13,7 +13,7 @@ C {devices/ipin.sym} -400 100 0 0 {name=p6 lab=vbls}
 C {devices/ipin.sym} -400 120 0 0 {name=p7 lab=test_en}
 C {devices/iopin.sym} -400 140 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 160 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1[5:0] L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0}
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iin}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {6 of the core's 48 fingers, one instance a finger as drawn} 60 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M2[1:0] L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M2 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=vbcr}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l7 lab=nc}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=vss}
 T {2 of 16 fingers, one instance a finger} 420 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MP[6:0] L=0.35 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MP L=0.35 W=35 nf=7 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0}
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=vbpr}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l11 lab=vc}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l12 lab=vdd}
 T {7 of 56 fingers, one instance a finger} 780 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MF[7:0] L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MF L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=vc}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l15 lab=fs}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l16 lab=fs}
 T {8 of 64 fingers, own p-well, one instance a finger} 1140 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MN[15:0] L=0.5 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MN L=0.5 W=80 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=l18 lab=vbnr}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 160 0 0 {name=l20 lab=vss}
 T {16 of 128 fingers, one instance a finger} 60 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 160 0 0 {name=MLS[4:0] L=0.35 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 360 160 0 0 {name=MLS L=0.35 W=20 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0}

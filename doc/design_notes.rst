@@ -593,3 +593,21 @@ power 7.898 mW in both, and recovery 6.725 against 6.775 ns. At idle a dcwide
 run took 47 s (``signoff sim``) against 147 s for the ngspice run alone
 finger by finger; a settling run at ss_125C_1v62 148 s against about 10
 minutes, and a self-test run at ss_n40C_1v62 56 s against about 4 minutes.
+
+The block configurations ran the other blocks' schematics as arrays of
+one-finger instances (838 instance lines for the whole receiver, 395 of them
+in tia_core), so after the merge they still took 35 minutes of the
+clean-clone CI of 82bce42 (3460 s in all; the receiver's spec check took 981
+s). Every schematic array whose instances join the same four nets is now one
+transistor with nf fingers and the summed width: in tia_core, tia_replica,
+bias_tree, test_dac and gain_loop (MRS and MREF). The DAC's multiplexer
+arrays, whose instances reach different nets, stay arrays. The schematics
+now hold 328 instance lines. The xschem symbol gives an nf device shared
+junctions, as the layout has them, so the schematic's junction capacitance
+falls: at tt_027C_1v80 without mismatch (``signoff sim --schematic``) the
+bandwidth went from 513.8 to 538.0 MHz and the input noise from 104.85 to
+102.45 nA, with the transimpedance at 66.191 dBohm in both. Every block
+still matches its layout in netgen (signoff run --only lvs), and the fault
+patches apply unchanged. Two samples of the bias tree's DAC row at
+ff_n40C_1v98 took 13 s in ``signoff sim`` (about 34 s a run before), and the
+gain loop's settling at ss_125C_1v62 78 s (about 450 s).

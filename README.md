@@ -201,9 +201,16 @@ layout/draw.tcl (rect, pin, via pads, rows of devices with their rails, the
 metal 3 tracks of a channel). `make layout` draws them all, one Magic run
 each, and `make layout-picture` draws doc/CELL_layout.png for each. Every
 block passes DRC (KLayout and Magic) and matches its schematic in netgen, and
-only capacitance is extracted. signoff/tundra.toml simulates every block from
-its extraction in every bench, and each block has a configuration of its own
-with one row on that block alone.
+only capacitance is extracted. `make extracted` takes Magic's extraction of
+each block from `signoff extract` (build/extracted, one line a finger) and
+scripts/merge_fingers.py puts the parallel fingers of each transistor on one
+line with nf fingers (build/merged); the wiring capacitance stays as
+extracted. Every configuration names these netlists as the blocks'
+extraction, and signoff run checks each against its schematic and Magic's
+capacitance. signoff/tundra.toml simulates every block from its extraction
+in every bench, and each block has a configuration of its own with one row
+on that block alone. The design notes (Simulation time with every block
+drawn) compare the figures finger by finger and merged.
 
 | Block | Size | Area | Own configuration and row | Worst in the clean-clone run of db4c821 |
 |---|---|---|---|---|
@@ -285,6 +292,7 @@ run ends in SIGNOFF OPEN.
 | `make wide-figures` | prints the supply rejection, the gain loop's loop gain and the window's thresholds at every corner |
 | `make stimuli` | writes the PRBS7 light of the eyewide, settlewide and startwide benches into build/stimuli/ |
 | `make layout` | draws every drawn block into build/layout/CELL.gds |
+| `make extracted` | extracts every drawn block with `signoff extract` and merges the parallel fingers of each transistor into build/merged/CELL.spice, the netlists that the benches simulate |
 | `make layout-picture` | draws doc/CELL_layout.png for each drawn block |
 | `make crossings` | runs the benches at the eight crossings, outside CI, and writes doc/crossings_table.rst |
 | `signoff sim signoff/tundra.toml BENCH --corner CORNER` | one bench at one corner, while you work |
