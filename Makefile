@@ -128,11 +128,19 @@ unit:
 	@echo "== measurement tests"
 	@$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
+# The receiver's configuration runs beside the block configurations, which
+# run one after another: each fills the cores that the other's long last runs
+# leave idle. Its log is printed when it ends, and any failure fails the target.
 signoff:
-	@for config in $(CONFIGS); do \
+	@mkdir -p build
+	@signoff run signoff/tundra.toml >build/signoff-tundra.log 2>&1 & tundra=$$!; \
+	status=0; for config in $(filter-out signoff/tundra.toml,$(CONFIGS)); do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
-	done
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	wait $$tundra || status=1; \
+	echo "== signoff run signoff/tundra.toml"; cat build/signoff-tundra.log; \
+	exit $$status
 
 # check the operating-point margins at every corner
 # No locked row reads these margins, so signoff run leaves the bench out. Every
