@@ -198,9 +198,9 @@ adds the input's rise above a copy of its dark level. It integrates the error
 on a 13 pF capacitor and drives the sink at ``in`` through a mirror, so the
 average photocurrent leaves before Rf and never crosses the level-shift
 resistor. Below the threshold the sink barely conducts, and with 5 mismatch
-samples the dc transfer from 0 to 100 uA stays within 0.58% of full scale of
-its best straight line (ff_125C_1v98 sample 3, every block extracted, CI run
-of commit db4c821). A 1 mA, 10 ns pulse carries too little charge to move the
+samples the dc transfer from 0 to 100 uA stays within 1.34% of full scale of
+its best straight line (ff_125C_1v98 sample 4, every block extracted, CI run
+of commit 3c29bea). A 1 mA, 10 ns pulse carries too little charge to move the
 loop much: its integrator moves by 10.3 mV at most (recovery bench, same
 run).
 
@@ -209,7 +209,7 @@ above the threshold the loop holds the average, and both levels clip, so the
 output swings between the stage's floor and its top. The eye is judged
 against that swing.
 
-.. list-table:: Wide-range figures, every block extracted, clean-clone CI run of 2026-12-23 on commit db4c821
+.. list-table:: Wide-range figures, every block extracted, clean-clone CI run of 2026-12-24 on commit 3c29bea
    :header-rows: 1
    :widths: 40 18 22 20
 
@@ -223,31 +223,31 @@ against that swing.
      - every corner
    * - Least reverse bias of the photodiode, 5 samples
      - at least 0.3 V
-     - 0.81 V
+     - 0.815 V
      - ss_n40C_1v62
    * - Eye at 200 uA peak
      - at least 50%
-     - 84.6%
+     - 83.2%
      - ss_125C_1v62
    * - Eye at 1 mA peak
      - at least 50%
-     - -17.9%, missed (45.3% at ss_n40C_1v62, also missed; 62.6% or more elsewhere)
+     - -17.4%, missed (46.2% at ss_n40C_1v62, also missed; 58.2% or more elsewhere)
      - ss_125C_1v62
    * - Eye at 2 mA peak
      - at least 50%
-     - 60.3%
+     - 55.5%
      - ff_n40C_1v98
    * - Settling from dark under 2 mA light
      - at most 3 us
-     - 2.71 us (1.91 us at best)
+     - 2.71 us (1.93 us at best)
      - ss_125C_1v62
    * - Settling from a supply ramp under 2 mA light
      - at most 3 us
-     - 2.74 us
+     - 2.72 us
      - ss_125C_1v62
    * - Receiver power in the dark and under 2 mA, photocurrent excluded
      - 
-     - 7.78 and 7.95 mW
+     - 7.93 and 8.04 mW
      - tt_027C_1v80 sample 1
    * - Current of the test path in normal mode
      - at most 1 uA
@@ -264,28 +264,28 @@ The loop settles with a time constant that grows as the light falls, because
 the sink follows its drive in square law. The gainloop bench opens the loop at
 the sink's gate under dc light (``make wide-figures`` in the same CI run):
 
-.. list-table:: Gain loop, every block extracted, every corner without mismatch, make wide-figures in the CI run of commit db4c821
+.. list-table:: Gain loop, every block extracted, every corner without mismatch, make wide-figures in the CI run of commit 3c29bea
    :header-rows: 1
 
    * - Light
      - Time constant
      - Phase margin
    * - 150 uA
-     - 2.4 to 8.4 us
-     - 89 to 100 deg
+     - 2.4 to 31.7 us
+     - 88 to 146 deg
    * - 500 uA
      - 0.25 to 0.41 us
      - 70 to 76 deg
    * - 2 mA
-     - 0.18 to 0.46 us
-     - 68 to 78 deg
+     - 0.18 to 0.40 us
+     - 68 to 76 deg
 
 At 150 uA, just above the threshold, the sink has barely begun to conduct, so
 the loop is slow there; the settling from dark stays within 2.71 us because
 the integrator slews across that region. At the end of the start-up record
-under 2 mA (3.3 us) the eye reads 27.8% at ss_125C_1v62 and 40.9% at
-ss_n40C_1v62 against 60.9% and 61.4% for the eye from the operating point
-(every block extracted, CI run of commit db4c821),
+under 2 mA (3.3 us) the eye reads 30.8% at ss_125C_1v62 and 45.6% at
+ss_n40C_1v62 against 60.6% and 62.5% for the eye from the operating point
+(every block extracted, CI run of commit 3c29bea),
 because the levels still creep after the swing has settled.
 
 
@@ -303,7 +303,7 @@ cathode from a filtered supply, through an RC filter whose corner lies well
 below the ripple's frequency. That gains 15.6 dB at 100 MHz at tt_027C_1v80. The psrr bench gives the supply-to-output
 gain without mismatch:
 
-.. list-table:: Supply-to-output gain, every block extracted, make wide-figures in the CI run of commit db4c821
+.. list-table:: Supply-to-output gain, every block extracted, make wide-figures in the CI run of commit 3c29bea
    :header-rows: 1
 
    * - Frequency
@@ -314,23 +314,23 @@ gain without mismatch:
      - -24.8 / -23.6 dB
    * - 10 MHz
      - -15.3 / -14.2 dB
-     - -23.7 / -21.8 dB
+     - -23.7 / -22.0 dB
    * - 100 MHz
      - +4.5 / +5.6 dB
-     - -11.1 / -8.3 dB
+     - -11.1 / -8.4 dB
    * - 300 MHz
-     - +14.4 / +14.4 dB
-     - -1.0 / +0.5 dB
+     - +14.5 / +14.5 dB
+     - -0.9 / +0.5 dB
 
 
 Results
 -------
 
 Every figure below comes from one run, the ``signoff run signoff/tundra.toml`` inside
-``.ci/run`` on a clean clone (2026-12-23, commit db4c821), with 5 mismatch
+``.ci/run`` on a clean clone (2026-12-24, commit 3c29bea), with 5 mismatch
 samples at each corner and 30 for the DAC. The worst value over the five
 corners is given with its corner. At slow transistors with low resistors and
-capacitors the same run gives 64.13 dBohm at least and 369.2 MHz at least
+capacitors the same run gives 64.04 dBohm at least and 398.2 MHz at least
 (5 samples). The transistor rows simulate every
 analog block from its extracted layout, with the routing between blocks
 estimated.
@@ -354,25 +354,25 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - extracted layout
    * - Transimpedance at DC, every corner
      - 64 to 68 dBohm
-     - 64.69 to 67.69 dBohm
+     - 64.55 to 67.78 dBohm
      - ff_n40C_1v98 to ss_125C_1v62
      - ac
      - extracted layout
    * - Bandwidth at -3 dB
      - at least 350 MHz
-     - 370.3 MHz at least
+     - 373.6 MHz at least
      - ss_125C_1v62
      - ac
      - extracted layout
    * - Peaking
      - at most 1.5 dB
-     - 0.74 dB at most
+     - 0.80 dB at most
      - ff_n40C_1v98
      - ac
      - extracted layout
    * - Phase margin, core loop
      - at least 50 deg
-     - 67.9 deg at least
+     - 67.5 deg at least
      - tt_027C_1v80
      - loop
      - extracted layout
@@ -384,19 +384,19 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - extracted layout
    * - Input noise, output noise to 350 MHz over ZT
      - at most 200 nA rms
-     - 123.9 nA rms at most
+     - 125.5 nA rms at most
      - ff_125C_1v98
      - noise
      - extracted layout
    * - DC transfer from its best straight line, 0 to 100 uA
      - at most 2% of full scale
-     - 0.58% at most
+     - 1.34% at most
      - ff_125C_1v98
      - dc
      - extracted layout
    * - Test DAC code error, untrimmed, 30 samples
      - at most 5%
-     - 2.29% at most
+     - 2.65% at most
      - ff_n40C_1v98
      - dac
      - extracted layout
@@ -426,13 +426,13 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - extracted layout
    * - Model bandwidth against the transistors
      - at most 10%
-     - 0.59% at most
-     - tt_027C_1v80
+     - 0.60% at most
+     - ss_n40C_1v62_rclow
      - model
      - model
    * - Eye at 500 Mb/s, PRBS7, 10 uApp, with noise (stretch)
      - at least 70%
-     - 89.02% at least
+     - 88.99% at least
      - ff_125C_1v98
      - model
      - model

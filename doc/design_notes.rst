@@ -555,6 +555,8 @@ copy's density). With every block drawn it opens by only 45.3% there, and
 6c3bbaa, before the copy became four fingers, already had two corners under
 50%. The cause at ss_n40C_1v62 was not looked into. The row stays in the
 pending list with both figures.
+With the parallel fingers merged (clean-clone run of 3c29bea) it reads 46.2%
+at ss_n40C_1v62 and -17.4% at ss_125C_1v62.
 
 Simulation time with every block drawn
 --------------------------------------
@@ -564,9 +566,10 @@ With every block drawn the clean-clone CI of db4c821 took 9693 s, against
 transistor line for each drawn finger, 1,169 fingers for the whole receiver,
 and ngspice evaluates every
 line as its own BSIM4 instance at every Newton iteration. The iterations also
-stay many: under the HSPICE compatibility that signoff sets, each point of a
-dc sweep is solved as a new operating point, so a DAC run (16 operating
-points) or a dcwide run (41 points) costs 200 to 700 iterations a point.
+stay many: under the HSPICE compatibility that signoff sets, a dcwide run
+started gmin stepping at 39 of its 41 points and took 28,182 iterations (466
+without that compatibility, where it printed other figures), and a DAC run
+took 5,477 iterations for its 16 operating points.
 Tried and dropped: a larger itl1 (300) saved 35% of a DAC run on its own; a
 larger itl2 (1000) or a finer dc sweep (10 uA) made dcwide slower (90,162 and
 137,367 iterations against 28,182); the DAC's codes stepped in one transient

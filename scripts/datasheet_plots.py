@@ -24,7 +24,7 @@ AC_RANGE_HZ = (10e6, 3e9)
 SETTLING_BITS = 127
 WIDE_EYE_BITS = 127
 EYE_INPUT = "10 µA peak to peak"
-CORE_NOTE = "Extracted core, other cells from schematics."
+CORE_NOTE = "Every analog block extracted, parallel fingers merged; routing between blocks estimated."
 PLOTS = os.path.join(ROOT, "doc", "plots")
 
 
@@ -149,7 +149,7 @@ def plot_transimpedance(spec):
         folder, label = find_run(spec, "ac", corner)
         frequency, level = load_response(folder, CHOSEN_NH)
         axes.semilogx(frequency, level, label=label)
-    label_response(axes, f"Transimpedance with {CHOSEN_NH} nH, extracted core")
+    label_response(axes, f"Transimpedance with {CHOSEN_NH} nH, every block extracted")
     return figure
 
 
@@ -163,7 +163,7 @@ def plot_dc_transfer(spec):
     corners_axes.set_xlim(0, 100)
     corners_axes.set_xlabel("photocurrent (µA)")
     corners_axes.set_ylabel("output (V)")
-    corners_axes.set_title("Corners, extracted core", fontsize=9)
+    corners_axes.set_title("Corners, every block extracted", fontsize=9)
     corners_axes.grid(True, alpha=0.3)
     corners_axes.legend(fontsize=6)
 
@@ -175,7 +175,7 @@ def plot_dc_transfer(spec):
     linear = parameters["zt_ohm"] * current
     drive = linear + parameters["expansion"] * linear ** 2
     fitted = parameters["v_dark"] - compress(drive, parameters["v_swing"], parameters["knee"])
-    model_axes.plot(current * 1e3, table[:, 1], label="extracted core")
+    model_axes.plot(current * 1e3, table[:, 1], label="every block extracted")
     model_axes.plot(current * 1e3, fitted, "--", label="model fit")
     model_axes.set_xlim(0, current[-1] * 1e3)
     model_axes.set_xlabel("photocurrent (mA)")
@@ -197,7 +197,7 @@ def plot_input_noise(spec):
         axes.loglog(table[:, 0], table[:, 1] * 1e12, label=label)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise density (pA/√Hz)")
-    axes.set_title("Input-referred noise, extracted core", fontsize=10)
+    axes.set_title("Input-referred noise, every block extracted", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
     return figure
@@ -229,7 +229,7 @@ def plot_overload_transfer(spec):
         axes.set_xlim(0, 2)
         axes.set_xlabel("photocurrent (mA)")
         axes.set_ylabel(f"{name} (V)")
-        axes.set_title(f"DC {name} to 2 mA, extracted core", fontsize=9)
+        axes.set_title(f"DC {name} to 2 mA, every block extracted", fontsize=9)
         axes.grid(True, alpha=0.3)
     output_axes.legend(fontsize=6)
     return figure
@@ -268,7 +268,7 @@ def plot_inductor_sweep(spec):
         frequency, level = load_response(folder, inductor_nh)
         chosen = " (chosen)" if inductor_nh == CHOSEN_NH else ""
         axes.semilogx(frequency, level, label=f"{inductor_nh} nH{chosen}")
-    label_response(axes, f"Chip inductor sweep, {label}, extracted core")
+    label_response(axes, f"Chip inductor sweep, {label}, every block extracted")
     return figure
 
 

@@ -35,11 +35,12 @@ of its dark level, and integrates the error on 13 pF.
 ## Results
 
 Every figure below comes from `signoff run signoff/tundra.toml` inside
-`.ci/run` on a clean clone (the run of 2026-12-23 on commit db4c821, 5
+`.ci/run` on a clean clone (the run of 2026-12-24 on commit 3c29bea, 5
 mismatch samples at each corner and 30 for the DAC), read from its run
 folders. Every analog block (tia_core, tia_replica, comparator, bias_tree,
 test_dac, gain_loop) is simulated from its drawn layout with its extracted
-wiring capacitance; only the routing between blocks is estimated
+wiring capacitance, with the parallel fingers of each transistor on one line
+(see Drawn blocks); only the routing between blocks is estimated
 (netlist/wire_loads.spice). The spec check ended OPEN with 32 of 33 rows
 met: only the project's own row eye_1m misses, at ss_125C_1v62 and
 ss_n40C_1v62, and it stands in signoff/pending. The whole `.ci/run` passed.
@@ -47,20 +48,20 @@ ss_n40C_1v62, and it stands in signoff/pending. The whole `.ci/run` passed.
 | Row | Limit | Worst | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
 | Transimpedance, typical | 65.5 to 66.5 dBohm | 66.19 | tt_027C_1v80 | ac | extracted layout | met |
-| Transimpedance, every corner | 64 to 68 dBohm | 67.69 (least 64.69) | ss_125C_1v62 sample 3 (ff_n40C_1v98 sample 5) | ac | extracted layout | met |
-| Bandwidth | at least 350 MHz | 370.3 | ss_125C_1v62 sample 2 | ac | extracted layout | met |
-| Peaking | at most 1.5 dB | 0.74 | ff_n40C_1v98 sample 1 | ac | extracted layout | met |
-| Phase margin, core | at least 50 deg | 67.9 | tt_027C_1v80 sample 1 | loop | extracted layout | met |
-| Phase margin, replicas | at least 50 deg | 58.0 | tt_027C_1v80 sample 3 | loop | extracted layout | met |
-| Input noise to 350 MHz | at most 200 nA rms | 123.9 | ff_125C_1v98 sample 1 | noise | extracted layout | met |
-| DC transfer, 0 to 100 uA | at most 2% of full scale | 0.58 | ff_125C_1v98 sample 3 | dc | extracted layout | met |
-| Test DAC code error | at most 5% | 2.29 | ff_n40C_1v98 sample 9 | dac | extracted layout | met |
+| Transimpedance, every corner | 64 to 68 dBohm | 67.78 (least 64.55) | ss_125C_1v62 sample 1 (ff_n40C_1v98 sample 3) | ac | extracted layout | met |
+| Bandwidth | at least 350 MHz | 373.6 | ss_125C_1v62 sample 5 | ac | extracted layout | met |
+| Peaking | at most 1.5 dB | 0.80 | ff_n40C_1v98 sample 3 | ac | extracted layout | met |
+| Phase margin, core | at least 50 deg | 67.5 | tt_027C_1v80 sample 3 | loop | extracted layout | met |
+| Phase margin, replicas | at least 50 deg | 58.0 | tt_027C_1v80 sample 2 | loop | extracted layout | met |
+| Input noise to 350 MHz | at most 200 nA rms | 125.5 | ff_125C_1v98 sample 3 | noise | extracted layout | met |
+| DC transfer, 0 to 100 uA | at most 2% of full scale | 1.34 | ff_125C_1v98 sample 4 | dc | extracted layout | met |
+| Test DAC code error | at most 5% | 2.65 | ff_n40C_1v98 sample 18 | dac | extracted layout | met |
 | Power | at most 12 mW at tt | 7.90 | tt_027C_1v80 | power | extracted layout | met |
 | Self-test, typical | pass | pass | tt_027C_1v80 | selftest | extracted layout | met |
 | Self-test, every corner | pass | pass in all 25 runs | every corner | selftest | extracted layout | met |
 | Recovery after 1 mA (stretch) | at most 5 ns | 7.58 | ss_125C_1v62 | recovery | extracted layout | missed, printed |
-| Model bandwidth against the transistors | at most 10% | 0.59 | tt_027C_1v80 | model | model fitted to the extracted layout | met |
-| Eye at 500 Mb/s, PRBS7, 10 uApp (stretch) | at least 70% | 89.02 | ff_125C_1v98 | model | model | met |
+| Model bandwidth against the transistors | at most 10% | 0.60 | ss_n40C_1v62_rclow | model | model fitted to the extracted layout | met |
+| Eye at 500 Mb/s, PRBS7, 10 uApp (stretch) | at least 70% | 88.99 | ff_125C_1v98 | model | model | met |
 | Sequencer bench, failed checks | 0 | 0 of 60 | typical model | logic | model and RTL | met |
 | Sequencer bench, checks | at least 4 | 60 | typical model | logic | model and RTL | met |
 | Outputs unknown after reset | 0 | 0 | Icarus | logic | RTL | met |
@@ -70,7 +71,7 @@ ss_n40C_1v62, and it stands in signoff/pending. The whole `.ci/run` passed.
 | Hold slack, slow / fast | at least 0 ns | 0.556 / 0.165 | ss_n40C_1v60 / ff_n40C_1v95 | flow | routed sequencer | met |
 
 In the same run signoff/tundra.toml ended in SIGNOFF OPEN (lock and faults
-passed, spec open on eye_1m), and its four faults were caught (1349 s); the
+passed, spec open on eye_1m), and its four faults were caught (252 s); the
 table of planted faults below gives their figures.
 The model bench and its rows run at every corner, since their rows name no
 corner, and the model is fitted to the transistors of each corner in turn.
@@ -83,23 +84,23 @@ the gain loop at every corner.
 
 | Own row | Limit | Worst | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| Transimpedance, ss_n40C_1v62_rclow | 64 to 68 dBohm | 64.13 | ss_n40C_1v62_rclow sample 5 | ac | extracted layout | met |
-| Bandwidth, ss_n40C_1v62_rclow | at least 350 MHz | 369.2 | ss_n40C_1v62_rclow sample 1 | ac | extracted layout | met |
+| Transimpedance, ss_n40C_1v62_rclow | 64 to 68 dBohm | 64.04 | ss_n40C_1v62_rclow sample 3 | ac | extracted layout | met |
+| Bandwidth, ss_n40C_1v62_rclow | at least 350 MHz | 398.2 | ss_n40C_1v62_rclow sample 2 | ac | extracted layout | met |
 | Start-up, every corner | at most 5 mV from the operating point | 0.73 | ff_125C_1v98 | power | extracted layout | met |
 | Rise of the dc transfer to 2 mA, 5 samples | at most 5 mV | 0 in all 25 runs | every corner | dcwide | extracted layout | met |
-| Photodiode bias to 2 mA, 5 samples | at least 0.3 V | 0.81 | ss_n40C_1v62 sample 3 | dcwide | extracted layout | met |
-| Eye at 200 uA peak | at least 50% | 84.6 | ss_125C_1v62 | eyewide | extracted layout | met |
-| Eye at 1 mA peak | at least 50% | -17.9 (45.3 at ss_n40C_1v62, 62.6 or more at the other three corners) | ss_125C_1v62 | eyewide | extracted layout | missed at two corners, pending |
-| Eye at 2 mA peak | at least 50% | 60.3 | ff_n40C_1v98 | eyewide | extracted layout | met |
+| Photodiode bias to 2 mA, 5 samples | at least 0.3 V | 0.815 | ss_n40C_1v62 sample 3 | dcwide | extracted layout | met |
+| Eye at 200 uA peak | at least 50% | 83.2 | ss_125C_1v62 | eyewide | extracted layout | met |
+| Eye at 1 mA peak | at least 50% | -17.4 (46.2 at ss_n40C_1v62, 58.2 or more at the other three corners) | ss_125C_1v62 | eyewide | extracted layout | missed at two corners, pending |
+| Eye at 2 mA peak | at least 50% | 55.5 | ff_n40C_1v98 | eyewide | extracted layout | met |
 | Settling under 2 mA from dark | at most 3 us | 2.71 | ss_125C_1v62 | settlewide | extracted layout | met |
-| Start-up under 2 mA of light | at most 3 us | 2.74 | ss_125C_1v62 | startwide | extracted layout | met |
+| Start-up under 2 mA of light | at most 3 us | 2.72 | ss_125C_1v62 | startwide | extracted layout | met |
 | Test path current in normal mode | at most 1 uA | 0.60 | ff_125C_1v98 | idle | extracted layout | met |
 
 The gain loop's time constant (gainloop bench in `make wide-figures`, same CI
 run, every corner without mismatch, every block extracted) is 0.25 to
-0.41 us at 500 uA and 0.18 to 0.46 us at 2 mA, with 68 to 78 degrees of
+0.41 us at 500 uA and 0.18 to 0.40 us at 2 mA, with 68 to 76 degrees of
 phase margin. At 150 uA, just above the threshold, the sink has barely begun
-to conduct and the time constant is 2.4 to 8.4 us, outside the 0.2 to 0.6 us
+to conduct and the time constant is 2.4 to 31.7 us, outside the 0.2 to 0.6 us
 that the plan asks at every gain (tundra-rx architecture, "Wide-range mode:
 the gain loop"), as is 0.18 us at 2 mA at ff_n40C_1v98. The 2 mA light still settles within
 2.71 us from dark, because the integrator slews across that region.
@@ -111,7 +112,7 @@ SIGNOFF OPEN on its pending threshold row (see Drawn blocks).
 The operating-point check (`make headroom`, in the same CI run) reads the
 extracted core, finding one finger of each device by its terminal nets, and
 fails when a device or value is missing. Its least margin is the PMOS load's,
-89.9 mV above V_dsat at ss_n40C_1v62, against the stack budget of 50 mV.
+94.7 mV above V_dsat at ss_n40C_1v62, against the stack budget of 50 mV.
 The crossings (`make crossings`, outside CI) were not rerun with the gain
 loop, so doc/crossings.rst records the design before it.
 
@@ -158,10 +159,10 @@ CI.
 | Fault | Configuration | Fails | Figure under the fault |
 |---|---|---|---|
 | Rf at half its length in schematic and layout | tundra | zt_typical | 61.17 dBohm at tt_027C_1v80 |
-| R_L at half its length in schematic and layout | tundra | bandwidth | 304.4 MHz at ss_125C_1v62 sample 2, 10 of 25 runs below 350 MHz |
+| R_L at half its length in schematic and layout | tundra | bandwidth | 311.6 MHz at ss_125C_1v62 sample 5, 10 of 25 runs below 350 MHz |
 | the sequencer judges only three of the four decisions | tundra | logic_bench | 2 failed checks (gain 30% low, above_lo stuck at 1) |
 | the follower without its deep n-well | tia_core | lvs | LVS mismatch |
-| the gain loop's mirror diode with four fingers | tundra | overload_rise | the sink runs out of range and the output folds back: 73.8 to 310.9 mV of rise, all 25 runs over 5 mV |
+| the gain loop's mirror diode with four fingers | tundra | overload_rise | the sink runs out of range and the output folds back: 86.2 to 298.0 mV of rise, all 25 runs over 5 mV |
 
 The R_L fault halves the loop gain, and the model follows it. `make
 fault-model` runs the model bench on a copy with the fault at tt_027C_1v80,
@@ -212,14 +213,14 @@ in every bench, and each block has a configuration of its own with one row
 on that block alone. The design notes (Simulation time with every block
 drawn) compare the figures finger by finger and merged.
 
-| Block | Size | Area | Own configuration and row | Worst in the clean-clone run of db4c821 |
+| Block | Size | Area | Own configuration and row | Worst in the clean-clone run of 3c29bea |
 |---|---|---|---|---|
-| tia_core | 103.45 um by 26.55 um | 2,740 um2 | tia_core: core_bandwidth, at least 350 MHz | 390.5 MHz, ss_125C_1v62 sample 5, met |
-| tia_replica | 98.94 um by 54.88 um | 5,430 um2 | tia_replica: replica_drawn_threshold, at most 0.5 unit | 0.86 units, ff_n40C_1v98 sample 3, 5 of 25 outside, missed and pending |
+| tia_core | 103.45 um by 26.55 um | 2,740 um2 | tia_core: core_bandwidth, at least 350 MHz | 391.4 MHz, ss_125C_1v62 sample 3, met |
+| tia_replica | 98.94 um by 54.88 um | 5,430 um2 | tia_replica: replica_drawn_threshold, at most 0.5 unit | 0.73 units, ss_n40C_1v62 sample 2, 7 of 25 outside, missed and pending |
 | comparator | 182.74 um by 48.24 um | 8,805 um2 | comparator: comparator_drawn_decisions, none | 0 in every sample, met |
-| bias_tree | 307.62 um by 86.83 um | 26,712 um2 | bias_tree: bias_drawn_dac_accuracy, at most 5% | 3.30%, ff_n40C_1v98 sample 18, met |
-| test_dac | 158.03 um by 282.37 um | 44,614 um2 | test_dac: dac_drawn_accuracy, at most 5% | 3.12%, ff_n40C_1v98 sample 3, met |
-| gain_loop | 166.00 um by 177.04 um | 29,380 um2 | gain_loop: gain_loop_drawn_settle (the project's own), at most 3 us | 2.66 us, ss_125C_1v62, met |
+| bias_tree | 307.62 um by 86.83 um | 26,712 um2 | bias_tree: bias_drawn_dac_accuracy, at most 5% | 2.47%, ff_n40C_1v98 sample 25, met |
+| test_dac | 158.03 um by 282.37 um | 44,614 um2 | test_dac: dac_drawn_accuracy, at most 5% | 2.12%, ff_n40C_1v98 sample 26, met |
+| gain_loop | 166.00 um by 177.04 um | 29,380 um2 | gain_loop: gain_loop_drawn_settle (the project's own), at most 3 us | 2.61 us, ss_125C_1v62, met |
 
 The core is drawn as before: the follower sink MN along the bottom, the
 follower MF and the clamp each in its own deep n-well, M1 beside Rf with a
@@ -301,22 +302,33 @@ CI runs `.ci/run`, which installs its packages and calls `make test`.
 
 ## Run times
 
-With every analog block drawn, CI takes far longer than the 30 minutes
-that the plan allows, and this is not yet solved. In the clean-clone
-`.ci/run` of commit db4c821 (8 cores, nothing else on the machine) the six
-block configurations, run one after another, took 44 minutes (19:33 to
-20:17), mostly the 150 DAC runs of each of the bias tree's and the DAC's,
-and the gain loop's settling runs of about 10 minutes each. The receiver's
-spec check then took 5606 s (93 minutes) and its four faults 1349 s; the
-whole `.ci/run` took 9693 s. Single runs measured during the
-work, with every block drawn: a DAC run takes about 41 s under signoff
-(16 operating points of about 2.3 s each after about 4 s of set-up), a
-self-test run about 4 minutes at ss_n40C_1v62, and one start-up or settling
-run at ss_125C_1v62 about 10 minutes. Solving the DAC's 16 codes as four dc
-sweeps gave the same figures but took longer (47 s against 41 s on one
-sample), and running the block configurations on two cores beside the
-receiver's would have made the whole run longer, so both were dropped. The
-figures of the earlier, shorter runs follow.
+With every analog block drawn, CI still takes longer than the 30 minutes
+that the plan allows. The clean-clone `.ci/run` of commit 3c29bea (8 cores,
+nothing else on the machine) took 2549 s (42.5 minutes). There the
+receiver's configuration runs beside the six block configurations, which run
+one after another: the block configurations took 484 s (bias_tree), 336 s
+(comparator), 233 s (gain_loop), 443 s (test_dac), 44 s (tia_core, with its
+fault) and 147 s (tia_replica) for their spec checks, and the receiver's spec
+check took 2129 s and its four faults 296 s. The same commit's design, with
+the configurations run one after another (clean-clone run of 06c5194), took
+2585 s: block configurations 297, 172, 140, 220, 6 and 69 s for their spec
+checks, the receiver's spec check 1260 s and its faults 252 s. The two runs
+printed the same figures in every values.csv.
+
+Two changes brought the whole run down from 9693 s (clean-clone run of
+db4c821): each drawn block is simulated with the parallel fingers of each
+transistor on one line (1,169 finger lines of the whole receiver become 225;
+3460 s in the clean-clone run of 82bce42, with the receiver's spec check at
+981 s against 5606 s), and the schematics draw each parallel array as one
+transistor with nf fingers, which the block configurations simulate (838
+instance lines become 328). The design notes (Simulation time with every
+block drawn) give the cause, the checks of the figures and what was tried and
+dropped. What is left is mostly operating points: the DAC benches solve each
+of 16 codes from the start, 150 runs in each of three configurations, and
+the dcwide bench's 41 points a run: under signoff's ngspice set-up (HSPICE
+compatibility) a finger-by-finger dcwide run started gmin stepping at 39 of
+its 41 points and took 28,182 iterations, against 466 without that
+compatibility. The figures of the earlier runs follow.
 
 The clean-clone `.ci/run` of commit eee3f1e, with only the core drawn, took
 1452 s: the spec check of signoff/tundra.toml 1106 s, its four faults 277 s,
