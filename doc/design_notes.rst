@@ -570,7 +570,10 @@ stay many: under the HSPICE compatibility that signoff sets, a dcwide run
 started gmin stepping at 39 of its 41 points and took 28,182 iterations (466
 without that compatibility, where it printed other figures), and a DAC run
 took 5,477 iterations for its 16 operating points.
-Tried and dropped: a larger itl1 (300) saved 35% of a DAC run on its own; a
+Tried and dropped: a larger itl1 (300) saved 35% of one DAC run at
+tt_027C_1v80, but over seven runs of the merged and block configurations at
+three corners only 8% (89.7 against 97.5 s), and it was slower in three of
+them; a
 larger itl2 (1000) or a finer dc sweep (10 uA) made dcwide slower (90,162 and
 137,367 iterations against 28,182); the DAC's codes stepped in one transient
 were no faster and not settled to 0.05 uA.
