@@ -30,10 +30,10 @@ build/netlist/%.spice: cells/%.sch | check-tools
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or has no subcircuit" >&2; exit 1; }
 
 # draw every drawn block
-# Each script in layout/ but the shared procedures draws one block in its own
+# Each script in layout/ but the shared procedures and the amplifier draws one block in its own
 # Magic run. Magic runs every time, because it takes seconds and a stale GDS
 # would hide a broken script.
-LAYOUTS := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(filter-out draw amplifier,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 layout: | check-tools
 	@mkdir -p build/layout

@@ -38,8 +38,8 @@ vcode0 code0 0 0
 * These lines must follow every change to the top level.
 xcore in out vc vbp vbc vbn vbls vgl vdd 0 tia_core
 xgain in out vgl vbp vbn vdd 0 gain_loop
-xreplica_hi ihi vc_hi vbp vbc vbn vbls test_en vdd 0 tia_replica
-xreplica_lo ilo vc_lo vbp vbc vbn vbls test_en vdd 0 tia_replica
+xreplica_hi ihi vc_hi vbp vbc vbn vbls vgl test_en vdd 0 tia_replica
+xreplica_lo ilo vc_lo vbp vbc vbn vbls vgl test_en vdd 0 tia_replica
 xcomparator_hi vc vc_hi cmp_strobe above_hi vdd 0 comparator
 xcomparator_lo vc vc_lo cmp_strobe above_lo vdd 0 comparator
 xbias iref vbp vbc vbn vbls idac ihi ilo test_en vdd 0 bias_tree

@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 340 640 0 0 {name=l69 lab=pinj}
 C {devices/lab_pin.sym} 380 670 0 0 {name=l70 lab=pinj}
 C {devices/lab_pin.sym} 380 640 0 0 {name=l71 lab=vdd}
 T {64 units of u_I/16} 420 675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 640 0 0 {name=MHI L=2 W=14 nf=7 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 720 640 0 0 {name=MHI L=2 W=112 nf=56 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -181,8 +181,8 @@ C {devices/lab_pin.sym} 740 610 0 0 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 700 640 0 0 {name=l73 lab=pinj}
 C {devices/lab_pin.sym} 740 670 0 0 {name=l74 lab=ihi}
 C {devices/lab_pin.sym} 740 640 0 0 {name=l75 lab=vdd}
-T {7 units, 3.5 u_I/8} 780 675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 640 0 0 {name=MLO L=2 W=46 nf=23 mult=1 model=pfet_01v8 spiceprefix=X
+T {56 units, 3.5 u_I for the replica at the core's scale} 780 675 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 640 0 0 {name=MLO L=2 W=368 nf=184 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -190,7 +190,7 @@ C {devices/lab_pin.sym} 1100 610 0 0 {name=l76 lab=vdd}
 C {devices/lab_pin.sym} 1060 640 0 0 {name=l77 lab=pinj}
 C {devices/lab_pin.sym} 1100 670 0 0 {name=l78 lab=ilo}
 C {devices/lab_pin.sym} 1100 640 0 0 {name=l79 lab=vdd}
-T {23 units, 11.5 u_I/8} 1140 675 0 0 0.2 0.2 {}
+T {184 units, 11.5 u_I} 1140 675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MIP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -8,7 +8,7 @@ bond wire, and drives a 0.2 pF limiting stage with at least 350 MHz of
 bandwidth at every corner. The amplifier is a shunt-feedback cascode stage
 with a res_high_po feedback resistor and a source follower inside the loop.
 Series inductive peaking at the input widens the bandwidth. A 4-bit test DAC,
-two 1/8-scale replicas of the amplifier, a window comparator pair and a
+two replicas of the amplifier at its own scale, a window comparator pair and a
 SystemVerilog sequencer let a tester check the part without light. A gain
 loop keeps the receiver monotonic and decodable up to 2 mA of photocurrent.
 
@@ -16,7 +16,7 @@ loop keeps the receiver monotonic and decodable up to 2 mA of photocurrent.
 
     iref ─► bias_tree ─► vbp vbc vbn vbls ───────────┬──────────────────────┐
                │ idac        │ ihi, ilo               ▼                      ▼
-               │             └───────────────► tia_replica x2 (1/8) ─► vc_hi, vc_lo
+               │             └───────────────► tia_replica x2 ──────► vc_hi, vc_lo
     PD 1.5p ─ 50R ─ L_chip ─ L_bond ─ pad ─ in ─► tia_core ─► out ─► 0.2 pF
                                              ▲ ▲      └─ vc ─► comparator x2 ─► above_hi, above_lo
                               gain_loop ─ vgl┘ └── senses in and out

@@ -51,9 +51,10 @@ foreach unit {C M C N C M N C N M C N C M C} {
 }
 lappend prow DPR p 2 1 2 vdd {vdd vdd vdd} R
 
-# list the injection mirror's two rows
-# MHD, MHI and MLO are 64, 7 and 23 fingers of 2 um by 2 um in blocks; the
-# upper row mirrors the lower one, so the blocks' centroids nearly coincide.
+# list the injection mirror's rows
+# MHD, MHI and MLO are 64, 56 and 184 fingers of 2 um by 2 um in blocks. Every
+# row holds 16, 14 and 46 of them in a mirror-symmetric order, and the inner
+# two rows shift the order, so the three centroids coincide.
 proc blocks {pattern} {
     set devices [list D[incr ::block] p 2 2 1 vdd {vdd vdd} R]
     foreach {kind count} $pattern {
@@ -68,8 +69,13 @@ proc blocks {pattern} {
     return $devices
 }
 set block 0
-set lower [blocks {HD 8 LO 6 HD 8 HI 3 HD 8 LO 5 HD 8 LO 1}]
-set upper [blocks {HI 1 HD 8 LO 5 HD 8 HI 3 HD 8 LO 6 HD 8}]
+set outer {LO 6 HD 4 LO 6 HI 4 LO 6 HD 4 LO 5 HI 6 LO 5 HD 4 LO 6 HI 4 LO 6 HD 4 LO 6}
+set inner {HD 4 LO 6 HI 4 LO 6 HD 4 LO 6 HI 3 LO 10 HI 3 LO 6 HD 4 LO 6 HI 4 LO 6 HD 4}
+set mirror {}
+foreach {id pattern} [list first $outer second $inner third $inner fourth $outer] {
+    set devices($id) [blocks $pattern]
+    lappend mirror $id
+}
 
 # order each channel's tracks from the bottom
 set nnets {test_en test_en_b iref vcnt cd vbn nr n1c n2c n3c n4 n5 pm vbls vbp idac pinj}
@@ -110,11 +116,15 @@ lappend stubs(n,cd) [list $xr [expr {$headlow - 0.4}]]
 channel n [expr {$rowtop(n) + 0.8}] $nnets
 row p [expr {$track(n,top) + 1.0}] $start $prow
 channel p [expr {$rowtop(p) + 0.8}] $pnets
-row lower [expr {$track(p,top) + 1.0}] $start $lower
-channel lower [expr {$rowtop(lower) + 0.8}] $inets
-row upper [expr {$track(lower,top) + 1.0}] $start $upper
-channel upper [expr {$rowtop(upper) + 0.8}] $inets
-set right [expr {max($rowend(n), $rowend(p), $rowend(lower), $rowend(upper))}]
+set right [expr {max($rowend(n), $rowend(p))}]
+set below p
+foreach id $mirror {
+    row $id [expr {$track($below,top) + 1.0}] $start $devices($id)
+    channel $id [expr {$rowtop($id) + 0.8}] $inets
+    set right [expr {max($right, $rowend($id))}]
+    set below $id
+}
+set last $below
 
 # draw the rails and the supply buses
 # Each upper row's vdd rail reaches the vdd bus through a metal 2 drop at the
@@ -126,18 +136,18 @@ rect m2 [expr {$xr - 1.6}] -1.6 $right -1.0
 rect m2 [expr {$xr - 1.6}] -2.6 $right -2.0
 rect via1 [expr {$xr - 1.3}] -2.5 [expr {$xr - 1.04}] -2.24
 set dropx [expr {$start + 0.6}]
-foreach id {p lower upper} {
+foreach id [list p {*}$mirror] {
     set base $rowbase($id)
     rails $id 0 [expr {$base - 0.6}] 0
     rect m1 [expr {$dropx - 0.3}] [expr {$base - 0.6}] [expr {$dropx + 1.3}] [expr {$base + 0.23}]
     via1pad $dropx [expr {$base - 0.5}] [expr {$base - 0.24}]
 }
-rect m2 [expr {$dropx - 0.18}] -1.6 [expr {$dropx + 0.18}] [expr {$rowbase(upper) - 0.2}]
+rect m2 [expr {$dropx - 0.18}] -1.6 [expr {$dropx + 0.18}] [expr {$rowbase($last) - 0.2}]
 
 # join the channels on metal 4
 foreach net $links {
     set ys {}
-    foreach id {n p lower upper} {
+    foreach id [list n p {*}$mirror] {
         if {[info exists track($id,$net)]} {
             link $id $net $column($net)
             lappend ys $track($id,$net)
@@ -159,7 +169,7 @@ set top(vbc) [expr {max($top(vbc), $headhigh)}]
 # place the capacitors in a line above the rows
 # Their plates meet their nets on a short metal 3 bus below the line, and
 # their supply plates drop to the buses at the right.
-set bus [expr {$track(upper,top) + 0.8}]
+set bus [expr {$track($last,top) + 0.8}]
 set capy [expr {$bus + 4 * 0.9 + 1.2 + 10.2}]
 set capx [expr {$start + 14.0}]
 foreach name {CBP CBLS CBN CBC} {
@@ -214,12 +224,12 @@ rect m2 [expr {$xr - 1.6}] -2.6 $right -2.0
 rect via3 [expr {$vssx - 0.16}] [expr {$capy - 9.96}] [expr {$vssx + 0.16}] [expr {$capy - 9.64}]
 
 # draw the tracks
-foreach id {n p lower upper} {
+foreach id [list n p {*}$mirror] {
     tracks $id $start $start
 }
 
 # label the ports
-foreach {net id} {iref n idac n vbp n vbls n vbn n test_en n vbc p ihi lower ilo lower} {
+foreach {net id} {iref n idac n vbp n vbls n vbn n test_en n vbc p ihi first ilo first} {
     set ty $track($id,$net)
     set left $track($id,$net,left)
     pin $net m3 $left [expr {$ty - 0.21}] [expr {$left + 0.6}] [expr {$ty + 0.21}]

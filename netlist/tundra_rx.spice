@@ -11,8 +11,8 @@ xcore in out vc vbp vbc vbn vbls vgl vdd vss tia_core
 xgain in out vgl vbp vbn vdd vss gain_loop
 
 * self-test thresholds
-xreplica_hi ihi vc_hi vbp vbc vbn vbls test_en vdd vss tia_replica
-xreplica_lo ilo vc_lo vbp vbc vbn vbls test_en vdd vss tia_replica
+xreplica_hi ihi vc_hi vbp vbc vbn vbls vgl test_en vdd vss tia_replica
+xreplica_lo ilo vc_lo vbp vbc vbn vbls vgl test_en vdd vss tia_replica
 xcomparator_hi vc vc_hi cmp_strobe above_hi vdd vss comparator
 xcomparator_lo vc vc_lo cmp_strobe above_lo vdd vss comparator
 

@@ -12,7 +12,7 @@ sequencer let a tester check the part without light.
 ```
  iref ─► bias_tree ─► vbp vbc vbn vbls ───────────┬──────────────────────┐
             │ idac        │ ihi, ilo               ▼                      ▼
-            │             └───────────────► tia_replica x2 (1/8) ─► vc_hi, vc_lo
+            │             └───────────────► tia_replica x2 ──────► vc_hi, vc_lo
  PD 1.5p ─ 50R ─ L_chip ─ L_bond ─ pad ─ in ─► tia_core ─► out ─► 0.2 pF
                                           ▲        └─ vc ─► comparator x2 ─► above_hi, above_lo
  code[3:0], test_en ─► test_dac ──────────┘
