@@ -495,8 +495,11 @@ Self-test
 The unit current of the test DAC is a quarter of iref (6.25 uA), so one code
 moves the output by about 12.5 mV. The high replica sits where the core sits at
 code 3.5 and the low replica where it sits at code 11.5, at every corner,
-supply and loop gain, because each is a scaled copy of the core fed a scaled
-copy of the unit current.
+supply and loop gain, because each is a copy of the core's amplifier fed
+3.5 or 11.5 times a copy of the unit current. The two replicas draw about
+4.3 mA each while ``test_en`` is high, so allow for about 8.6 mA more supply
+current during a self-test (13.0 mA in all against 4.4 mA, operating point of
+the window bench at tt_027C_1v80 with every block extracted).
 
 To test the part, hold ``in`` dark and give ``strobe`` a rising edge that
 stays high for at least two clock cycles. The sequencer then raises
@@ -658,7 +661,8 @@ between blocks is still an estimate (netlist/wire_loads.spice).
 
 In the core, M1 sits beside Rf with a short input node, R_L and Rf share their
 width and orientation, and the follower and the clamp each sit in their own
-deep n-well. The replica keeps the core's structure at 1/8 scale. Matched
+deep n-well. The replica is the core's amplifier, drawn by the same
+procedure, with its test-mode switches beside it. Matched
 devices are common-centroid with dummies: the comparator's pairs as mirror
 halves placed ABBA, the bias tree's mirror copies interdigitated, the DAC's
 unit and reference cells in one array inside a ring of dummies, and the gain

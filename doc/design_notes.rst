@@ -479,9 +479,72 @@ Three attempts are recorded:
    units at ff_n40C_1v98 (error 0.13) and 3.28 and 11.07 at ss_n40C_1v62
    (error 0.43), as with the drawn core. Kept.
 
-The remaining spread of about 0.35 to 0.44 unit sigma between samples leaves
-the row out of reach at 1/8 scale, so it stands in the pending list with its
-best figure.
+The remaining spread of about 0.35 to 0.44 unit sigma between samples left
+the row out of reach at 1/8 scale (0.73 unit at worst, 7 of 25 runs outside,
+clean-clone run of 3c29bea). The replica is now drawn at the core's own
+scale, as the next note describes.
+
+Replica at the core's own scale
+-------------------------------
+
+The replica is now the core's amplifier at full size, drawn by the same
+procedure (layout/amplifier.tcl), so its devices, fingers and wiring
+capacitance are the core's (vc 82.3 fF against 81.6 fF, nc 63.1 against 63.0
+fF in the replica's extraction). The injection currents are 3.5 and 11.5
+units of 6.25 uA, eight times their old value, and each replica draws about
+4.3 mA in test mode only. Without mismatch (``signoff sim``, replica from its
+schematic, every other block drawn, ideal injection currents) the thresholds
+still sat 0.12 unit low at every corner, and up to 0.18 unit high at
+125 C. Each cause was found by removing it in a scratch copy of the window
+deck:
+
+1. The gain loop drives 10 uA from its threshold string into the core's out,
+   which lowers the core's vc by about 1.5 mV against the replica's (0.12
+   unit). A copy of that source (MSET, 4 um by 0.35 um on vbp) now feeds each
+   replica's out.
+2. At 125 C the gain loop's input sink MB already conducts at 22 to 72 uA of
+   input, which raised the thresholds by 0.07 and 0.18 unit at ff_125C_1v98.
+   Each replica now has its own MB on vgl, so both inputs lose the same
+   current.
+3. The follower-drain switch MSF (1600 um by 0.35 um) lowers MF's drain by a
+   few tens of millivolts and moves the thresholds by 0.02 unit. It stays.
+
+With these, the thresholds sit within 0.02 unit of 3.5 and 11.5 at every
+corner with ideal injection.
+
+Two more failures came from the larger devices:
+
+- The 1/8-scale replica switched each bias line through a transmission gate.
+  At full size MN's gate is 2.8 pF, and at ss_n40C_1v62 the gate cannot pass
+  vbn (about 0.8 V) quickly, since its nfet has 0.08 V of overdrive and its
+  pfet none. The replica's sink was still starved 300 ns after test_en rose,
+  and the code 7 margin of the self-test fell from 64.5 to 18.9 mV
+  (schematic, no mismatch). MN's gate now stays on vbn, and a drain switch
+  (MSN, 400 um by 0.15 um, about 30 mV at ss_n40C_1v62) opens the sink
+  outside test mode. The margins are then 59.9 mV or more at codes 0, 7, 8
+  and 15 at ss_n40C_1v62.
+- Without the photodiode at its input the full-size replica's loop had 37 to
+  52 degrees of phase margin. CIN (a 30 um by 30 um MIM, 1.8 pF) on iin gives
+  it the core's dominant pole, and 62.5 degrees or more at every corner
+  (loop bench, no mismatch).
+
+The injection mirror's pfet outputs are eight times wider (MHI 112 um and MLO
+368 um, each finger 2 um by 2 um as the diode's). At ss_n40C_1v62 both
+currents are still 1.5 to 1.8% low, which puts the low threshold 0.17 unit
+low without mismatch. The cause is the nfet copy of iref that feeds the
+pfet diode: it sits near triode (0.08 V across it), and its cascode has about
+0.5 V less across it than the reference's, so the copy's V_ds is 2 mV lower.
+A cascoded pfet mirror was tried, with equal V_sd on every output within
+2 mV, and left the error unchanged, so it was not kept. A longer cascode for
+the copy shifts its threshold against the reference's and moved the currents
+10% high.
+
+With mismatch the window's thresholds spread by about 0.2 to 0.28 unit sigma
+(5 samples at each corner), against 0.35 to 0.44 at 1/8 scale. The spread is
+now set by the core and the replica alike, and most of it by the kit's
+mismatch of the resistors' contact heads (6.3%/sqrt(w) on about 60 ohm of
+R_LS, which carries 1 mA) and of Rf, then by M1, MF and MLS. A wider R_LS
+and Rf in the core would cut it further.
 
 Start-up record too short for its row
 -------------------------------------

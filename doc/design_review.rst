@@ -6,8 +6,11 @@ it, working concrete cases at the worst corner. Each fault they could show is
 listed here with its fix and the test or run that covers it. Findings 11 to 17
 come from a second reading of the first netlists and waveforms, case O1
 from a third reading of the plan on overload, and findings 18 to 28 from a
-review of the finished receiver and of the plan for its wide-range mode. A finding whose test belongs to
-later work is marked pending, and its row or part stands in signoff/pending.
+review of the finished receiver and of the plan for its wide-range mode.
+Findings 29 to 38 come from a review of the receiver with every block drawn
+and of the wide-range mode's second design, and findings 39 to 43 from a
+reading of the plan for power-down. A finding whose test belongs to later
+work is marked pending, and its row or part stands in signoff/pending.
 
 Plan review
 -----------
@@ -296,3 +299,35 @@ Wide-range review
        and the dcwide bench reports the power in the dark and at 2 mA without
        the photocurrent.
      - The power row and the dcwide bench (power_dark_mw, power_2m_mw).
+
+Drawn receiver review
+---------------------
+
+Findings 29 to 37 concern the wide-range mode's second design, and findings
+39 to 43 the power-down mode. Neither is built yet, so each of those findings
+is pending, with its rows to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 38
+     - Four times the replica's area still misses the window's 0.5 unit row.
+       One run judges 50 thresholds on fixed seeds, and the 1/8-scale
+       replica spread them by 0.35 to 0.44 unit sigma with a systematic error
+       up to 0.43 unit.
+     - serious
+     - The replica is the core's amplifier at full size, drawn by the core's
+       own procedure, with a copy of the gain loop's input sink and of its
+       10 uA sense current, and its sink's gate always on vbn behind a drain
+       switch. The systematic error is within 0.02 unit at every corner with
+       ideal injection, and the injection mirror leaves 0.17 unit at
+       ss_n40C_1v62. The design notes give each cause.
+     - replica_drawn_threshold in signoff/tia_replica.toml, 5 samples at
+       every corner.
+

@@ -158,8 +158,8 @@ CI.
 
 | Fault | Configuration | Fails | Figure under the fault |
 |---|---|---|---|
-| Rf at half its length in schematic and layout | tundra | zt_typical | 61.17 dBohm at tt_027C_1v80 |
-| R_L at half its length in schematic and layout | tundra | bandwidth | 311.6 MHz at ss_125C_1v62 sample 5, 10 of 25 runs below 350 MHz |
+| Rf at half its length in the schematics and the shared amplifier layout | tundra | zt_typical | 61.17 dBohm at tt_027C_1v80 |
+| R_L at half its length in the schematics and the shared amplifier layout | tundra | bandwidth | 311.6 MHz at ss_125C_1v62 sample 5, 10 of 25 runs below 350 MHz |
 | the sequencer judges only three of the four decisions | tundra | logic_bench | 2 failed checks (gain 30% low, above_lo stuck at 1) |
 | the follower without its deep n-well | tia_core | lvs | LVS mismatch |
 | the gain loop's mirror diode with four fingers | tundra | overload_rise | the sink runs out of range and the output folds back: 86.2 to 298.0 mV of rise, all 25 runs over 5 mV |
@@ -199,7 +199,8 @@ bandwidth row.
 Every analog leaf is drawn by its own Magic Tcl script in layout/ with the
 PDK's device generators, sourcing the shared drawing procedures in
 layout/draw.tcl (rect, pin, via pads, rows of devices with their rails, the
-metal 3 tracks of a channel). `make layout` draws them all, one Magic run
+metal 3 tracks of a channel). The core and the replica draw their amplifier
+with one procedure, in layout/amplifier.tcl. `make layout` draws them all, one Magic run
 each, and `make layout-picture` draws doc/CELL_layout.png for each. Every
 block passes DRC (KLayout and Magic) and matches its schematic in netgen, and
 only capacitance is extracted. `make extracted` takes Magic's extraction of
@@ -225,15 +226,16 @@ drawn) compare the figures finger by finger and merged.
 The core is drawn as before: the follower sink MN along the bottom, the
 follower MF and the clamp each in its own deep n-well, M1 beside Rf with a
 short bridge from M1's gates to Rf, and the load, RL, the cascode and the
-level-shift source above. The replica keeps the core's structure at 1/8
-scale, with R_L, R_LS and Rf as eight segments each of the core's own
-resistor geometry. In the comparator each pair (input pair, latch pairs,
+level-shift source above. The replica is the same amplifier at the same
+scale, drawn by the same procedure, with MSF (the follower's drain switch)
+across the top, MSN (the sink's drain switch) beside the sink, and the
+test-mode switches and CIN at the right. In the comparator each pair (input pair, latch pairs,
 precharge and reset devices) is drawn as two halves that are mirror images of
 each other, placed ABBA about a centre dummy, with a dummy beside every gate
 column and vss shields between the tracks of different pairs. The bias
 tree's copies of iref and their self-cascode devices are interdigitated
 between dummies, the pmos mirror's 15 units are interleaved, the injection
-mirror's 94 fingers are in blocks over two rows, and the four MIM
+mirror's 304 fingers are in blocks over four rows, common-centroid, and the four MIM
 capacitors sit in a line beside the rows. The DAC's 15 unit cells and 4
 reference cells form one common-centroid array inside a ring of dummies. The
 gain loop's six transistor pairs are ABBA, RB and RR share one resistor array,
@@ -357,12 +359,12 @@ the faults' time.
 |---|---|
 | cells/ | leaf cells as xschem schematics: tia_core, tia_replica, bias_tree, test_dac, comparator, gain_loop |
 | netlist/ | the top level tundra_rx and its estimated wire loads |
-| layout/ | the Magic script that draws tia_core |
+| layout/ | one Magic script a drawn block, the shared drawing procedures and the amplifier that the core and the replica share |
 | scripts/ | the d_cosim build, the layout picture, the crossings run and the datasheet plots |
 | rtl/ | the self-test sequencer and its d_cosim wrapper |
 | model/ | the real-number model, its bench for Verilator and its parameter fit |
 | flow/ | the sequencer's OpenROAD flow configuration, constraints and script |
 | benches/ | ngspice benches, the model and logic command benches, the sequencer's testbenches, the bench models and the measurement code |
-| signoff/ | the receiver's and the drawn core's configurations, the locked limits and the pending list |
+| signoff/ | the receiver's and each drawn block's configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code, the model fit and the flow script, test cases and planted faults |
 | doc/ | datasheet and its plots, design review table, design notes, crossings record and layout picture |
