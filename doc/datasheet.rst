@@ -36,7 +36,7 @@ of ``in`` through a sink, so the output's average stays near its level at
 operation below.
 
 Keep ``test_en`` and ``code`` low in normal operation. The DAC, the replicas,
-the injection currents and the comparators then draw 0.59 uA at most.
+the injection currents and the comparators then draw 0.62 uA at most.
 
 Ports
 -----
@@ -198,10 +198,10 @@ adds the input's rise above a copy of its dark level. It integrates the error
 on a 13 pF capacitor and drives the sink at ``in`` through a mirror, so the
 average photocurrent leaves before Rf and never crosses the level-shift
 resistor. Below the threshold the sink barely conducts, and with 5 mismatch
-samples the dc transfer from 0 to 100 uA stays within 1.34% of full scale of
+samples the dc transfer from 0 to 100 uA stays within 1.31% of full scale of
 its best straight line (ff_125C_1v98 sample 4, every block extracted, CI run
-of commit 3c29bea). A 1 mA, 10 ns pulse carries too little charge to move the
-loop much: its integrator moves by 10.3 mV at most (recovery bench, same
+of commit 93c70dc). A 1 mA, 10 ns pulse carries too little charge to move the
+loop much: its integrator moves by 18.6 mV at most (recovery bench, same
 run).
 
 A DC photocurrent above the threshold gives a flat output. Under NRZ light
@@ -209,7 +209,7 @@ above the threshold the loop holds the average, and both levels clip, so the
 output swings between the stage's floor and its top. The eye is judged
 against that swing.
 
-.. list-table:: Wide-range figures, every block extracted, clean-clone CI run of 2026-12-24 on commit 3c29bea
+.. list-table:: Wide-range figures, every block extracted, clean-clone CI run of 2026-12-24 on commit 93c70dc
    :header-rows: 1
    :widths: 40 18 22 20
 
@@ -223,35 +223,35 @@ against that swing.
      - every corner
    * - Least reverse bias of the photodiode, 5 samples
      - at least 0.3 V
-     - 0.815 V
+     - 0.817 V
      - ss_n40C_1v62
    * - Eye at 200 uA peak
      - at least 50%
-     - 83.2%
+     - 85.2%
      - ss_125C_1v62
    * - Eye at 1 mA peak
      - at least 50%
-     - -17.4%, missed (46.2% at ss_n40C_1v62, also missed; 58.2% or more elsewhere)
+     - 13.8%, missed (74.9% or more elsewhere)
      - ss_125C_1v62
    * - Eye at 2 mA peak
      - at least 50%
-     - 55.5%
-     - ff_n40C_1v98
+     - 74.8%
+     - ss_125C_1v62
    * - Settling from dark under 2 mA light
      - at most 3 us
-     - 2.71 us (1.93 us at best)
+     - 2.53 us (1.73 us at best)
      - ss_125C_1v62
    * - Settling from a supply ramp under 2 mA light
      - at most 3 us
-     - 2.72 us
+     - 2.60 us
      - ss_125C_1v62
    * - Receiver power in the dark and under 2 mA, photocurrent excluded
      - 
-     - 7.93 and 8.04 mW
-     - tt_027C_1v80 sample 1
+     - 7.77 to 8.40 and 8.00 to 8.49 mW
+     - tt_027C_1v80, 5 samples
    * - Current of the test path in normal mode
      - at most 1 uA
-     - 0.60 uA
+     - 0.62 uA
      - ff_125C_1v98
 
 .. image:: plots/overload_transfer.png
@@ -264,7 +264,7 @@ The loop settles with a time constant that grows as the light falls, because
 the sink follows its drive in square law. The gainloop bench opens the loop at
 the sink's gate under dc light (``make wide-figures`` in the same CI run):
 
-.. list-table:: Gain loop, every block extracted, every corner without mismatch, make wide-figures in the CI run of commit 3c29bea
+.. list-table:: Gain loop, every block extracted, every corner without mismatch, make wide-figures in the CI run of commit 93c70dc
    :header-rows: 1
 
    * - Light
@@ -272,26 +272,27 @@ the sink's gate under dc light (``make wide-figures`` in the same CI run):
      - Phase margin
    * - 150 uA
      - 2.4 to 31.7 us
-     - 88 to 146 deg
+     - 86 to 146 deg
    * - 500 uA
      - 0.25 to 0.41 us
-     - 70 to 76 deg
+     - 69 to 76 deg
    * - 2 mA
      - 0.18 to 0.40 us
      - 68 to 76 deg
 
 At 150 uA, just above the threshold, the sink has barely begun to conduct, so
-the loop is slow there; the settling from dark stays within 2.71 us because
+the loop is slow there; the settling from dark stays within 2.53 us because
 the integrator slews across that region. At the end of the start-up record
-under 2 mA (3.3 us) the eye reads 30.8% at ss_125C_1v62 and 45.6% at
-ss_n40C_1v62 against 60.6% and 62.5% for the eye from the operating point
-(every block extracted, CI run of commit 3c29bea),
+under 2 mA (3.3 us) the eye reads 67.1% at ss_125C_1v62 and 74.5% at
+ss_n40C_1v62 against 74.8% and 78.1% for the eye from the operating point
+(every block extracted, CI run of commit 93c70dc),
 because the levels still creep after the swing has settled.
 
 
 Note that the photodiode's junction sees about 0.1 V less reverse bias than
 the figure above at 2 mA, because of its 50 Ohm and the inductor's
-resistance. At 1 mA peak and ss_125C_1v62 the eye closes (see Known limits).
+resistance. At 1 mA peak and ss_125C_1v62 the eye opens by only 13.8% (see Known
+limits).
 
 Supply rejection
 ----------------
@@ -300,37 +301,37 @@ Supply ripple reaches the output mostly through the photodiode. With its
 cathode on the receiver's supply, the ripple drives the photodiode's 1.5 pF
 straight into ``in``, and above about 50 MHz it is amplified. Bias the
 cathode from a filtered supply, through an RC filter whose corner lies well
-below the ripple's frequency. That gains 15.6 dB at 100 MHz at tt_027C_1v80. The psrr bench gives the supply-to-output
+below the ripple's frequency. That gains 15.4 dB at 100 MHz at tt_027C_1v80. The psrr bench gives the supply-to-output
 gain without mismatch:
 
-.. list-table:: Supply-to-output gain, every block extracted, make wide-figures in the CI run of commit 3c29bea
+.. list-table:: Supply-to-output gain, every block extracted, make wide-figures in the CI run of commit 93c70dc
    :header-rows: 1
 
    * - Frequency
      - Cathode on the supply, tt / worst corner
      - Cathode on a quiet bias, tt / worst corner
    * - 1 MHz
-     - -24.5 / -23.4 dB
-     - -24.8 / -23.6 dB
+     - -24.5 / -23.5 dB
+     - -24.8 / -23.7 dB
    * - 10 MHz
-     - -15.3 / -14.2 dB
-     - -23.7 / -22.0 dB
+     - -15.3 / -14.3 dB
+     - -23.6 / -21.9 dB
    * - 100 MHz
-     - +4.5 / +5.6 dB
-     - -11.1 / -8.4 dB
+     - +4.4 / +5.6 dB
+     - -11.0 / -8.3 dB
    * - 300 MHz
-     - +14.5 / +14.5 dB
-     - -0.9 / +0.5 dB
+     - +14.5 / +14.6 dB
+     - -0.7 / +0.8 dB
 
 
 Results
 -------
 
 Every figure below comes from one run, the ``signoff run signoff/tundra.toml`` inside
-``.ci/run`` on a clean clone (2026-12-24, commit 3c29bea), with 5 mismatch
+``.ci/run`` on a clean clone (2026-12-24, commit 93c70dc), with 5 mismatch
 samples at each corner and 30 for the DAC. The worst value over the five
 corners is given with its corner. At slow transistors with low resistors and
-capacitors the same run gives 64.04 dBohm at least and 398.2 MHz at least
+capacitors the same run gives 64.06 dBohm at least and 394.2 MHz at least
 (5 samples). The transistor rows simulate every
 analog block from its extracted layout, with the routing between blocks
 estimated.
@@ -354,32 +355,32 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - extracted layout
    * - Transimpedance at DC, every corner
      - 64 to 68 dBohm
-     - 64.55 to 67.78 dBohm
+     - 64.55 to 67.76 dBohm
      - ff_n40C_1v98 to ss_125C_1v62
      - ac
      - extracted layout
    * - Bandwidth at -3 dB
      - at least 350 MHz
-     - 373.6 MHz at least
+     - 383.4 MHz at least
      - ss_125C_1v62
      - ac
      - extracted layout
    * - Peaking
      - at most 1.5 dB
-     - 0.80 dB at most
+     - 0.83 dB at most
      - ff_n40C_1v98
      - ac
      - extracted layout
    * - Phase margin, core loop
      - at least 50 deg
-     - 67.5 deg at least
+     - 67.8 deg at least
      - tt_027C_1v80
      - loop
      - extracted layout
    * - Phase margin, replica loops
      - at least 50 deg
-     - 58.0 deg at least
-     - tt_027C_1v80
+     - 61.7 deg at least
+     - ss_n40C_1v62
      - loop
      - extracted layout
    * - Input noise, output noise to 350 MHz over ZT
@@ -390,13 +391,13 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - extracted layout
    * - DC transfer from its best straight line, 0 to 100 uA
      - at most 2% of full scale
-     - 1.34% at most
+     - 1.31% at most
      - ff_125C_1v98
      - dc
      - extracted layout
    * - Test DAC code error, untrimmed, 30 samples
      - at most 5%
-     - 2.65% at most
+     - 3.82% at most
      - ff_n40C_1v98
      - dac
      - extracted layout
@@ -414,25 +415,25 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - extracted layout
    * - Start-up, error after a 200 ns supply ramp
      - at most 5 mV
-     - 0.73 mV at most
+     - 0.77 mV at most
      - ff_125C_1v98
      - power
      - extracted layout
    * - Recovery after a 1 mA pulse (stretch)
      - at most 5 ns
-     - 4.9 to 7.6 ns, missed
+     - 4.8 to 7.5 ns, missed
      - ss_125C_1v62 worst
      - recovery
      - extracted layout
    * - Model bandwidth against the transistors
      - at most 10%
-     - 0.60% at most
+     - 0.96% at most
      - ss_n40C_1v62_rclow
      - model
      - model
    * - Eye at 500 Mb/s, PRBS7, 10 uApp, with noise (stretch)
      - at least 70%
-     - 88.99% at least
+     - 88.60% at least
      - ff_125C_1v98
      - model
      - model
@@ -644,14 +645,14 @@ between blocks is still an estimate (netlist/wire_loads.spice).
      - 103.45 um by 26.55 um
      - 2,740 um2
    * - tia_replica (two)
-     - 98.94 um by 54.88 um
-     - 5,430 um2
+     - 208.77 um by 37.89 um
+     - 7,910 um2
    * - comparator (two)
      - 182.74 um by 48.24 um
      - 8,805 um2
    * - bias_tree
-     - 307.62 um by 86.83 um
-     - 26,712 um2
+     - 307.62 um by 102.72 um
+     - 31,599 um2
    * - test_dac
      - 158.03 um by 282.37 um
      - 44,614 um2
@@ -685,10 +686,10 @@ Known limits
 
 The recovery after a 1 mA input pulse is a stretch row of the specification
 and is not met. The output returns within 12.5 mV of its dark level
-4.9 ns after the pulse at the best corner and 7.6 ns at ss_125C_1v62
-(extracted layout), and misses 5 ns at five of the six corners where it
-runs. The input peaks at 1.30 V at tt_027C_1v80 during the pulse, and the
-gain loop's integrator moves by 9.3 mV at ss_125C_1v62.
+4.8 ns after the pulse at the best corner and 7.5 ns at ss_125C_1v62
+(extracted layout, CI run of commit 93c70dc), and misses 5 ns at four of the
+six corners where it runs. The input peaks at 1.27 V at tt_027C_1v80 during
+the pulse, and the gain loop's integrator moves by 12.7 mV at ss_125C_1v62.
 
 The self-test cannot see DAC bits 0 and 1, nor a transimpedance that is too
 high by less than 44% (see Self-test). The model is fitted at one corner per
@@ -696,10 +697,10 @@ run, and its noise is an estimate from .noise, since ngspice's devices are
 silent in a transient.
 
 The wide-range mode has one open row. The eye at 1 mA peak closes at
-ss_125C_1v62 (-17.9%), where both levels clip and the input cannot return
-within a bit, and opens by only 45.3% at ss_n40C_1v62, with every block
-drawn; it opens by 62.6% or more at the three other corners. The gain
-loop's time constant is 2.4 to 8.4 us at 150 uA, just above its threshold,
+ss_125C_1v62 (13.8%), where both levels clip and the input cannot return
+within a bit, with every block drawn; it opens by 74.9% or more at the four
+other corners (CI run of commit 93c70dc). The gain
+loop's time constant is 2.4 to 31.7 us at 150 uA, just above its threshold,
 and 0.18 us at 2 mA at ff_n40C_1v98, outside the 0.2 to 0.6 us that the
 plan asks (tundra-rx architecture, "Wide-range mode: the gain loop").
 The design notes record the attempts, and the project's pending list holds

@@ -539,12 +539,23 @@ A cascoded pfet mirror was tried, with equal V_sd on every output within
 the copy shifts its threshold against the reference's and moved the currents
 10% high.
 
-With mismatch the window's thresholds spread by about 0.2 to 0.28 unit sigma
-(5 samples at each corner), against 0.35 to 0.44 at 1/8 scale. The spread is
-now set by the core and the replica alike, and most of it by the kit's
-mismatch of the resistors' contact heads (6.3%/sqrt(w) on about 60 ohm of
-R_LS, which carries 1 mA) and of Rf, then by M1, MF and MLS. A wider R_LS
-and Rf in the core would cut it further.
+The replicas' sinks keep their gates on vbn in normal mode too, so vbn
+carries 5.6 pF more gate capacitance and is held far better at high
+frequency than by its 0.8 pF MIM alone. The bandwidth at ss_125C_1v62 rose
+from 376.1 to 391.6 MHz (``signoff sim``, no mismatch, the replicas' vbn
+isolated by 10 MOhm in a scratch copy of the top level for the first
+figure), and the bandwidth row's worst from 373.6 to 383.4 MHz in CI.
+
+With mismatch the window's thresholds spread by 0.25 to 0.28 unit sigma
+(high) and 0.20 to 0.21 (low) over the five corners, 5 samples each, against
+0.35 to 0.44 at 1/8 scale. In the clean-clone run of 93c70dc the row reads
+0.47 unit at worst (ss_n40C_1v62 sample 1), met, with little margin. The
+spread is now set by the core and the replica alike. By the kit's mismatch
+parameters the largest single term is R_LS's contact head (6.3%/sqrt(w) on
+about 60 ohm, with 1 mA across R_LS), and a scratch run with an ideal R_LS in
+both amplifiers (12 samples at ss_n40C_1v62, ideal injection) cut the spread
+from about 0.20 to 0.15 to 0.18 unit sigma. M1, MF, MLS and Rf make up the
+rest. A wider R_LS and Rf in the core would cut it further.
 
 Start-up record too short for its row
 -------------------------------------
@@ -620,6 +631,16 @@ copy's density). With every block drawn it opens by only 45.3% there, and
 pending list with both figures.
 With the parallel fingers merged (clean-clone run of 3c29bea) it reads 46.2%
 at ss_n40C_1v62 and -17.4% at ss_125C_1v62.
+
+With the replicas at full size (clean-clone run of 93c70dc) it reads 74.9%
+at ss_n40C_1v62 and 13.8% at ss_125C_1v62, and the 2 mA eye 74.8% at worst
+against 55.5%. Each replica now carries a copy of the input sink MB with
+its gate on vgl, which adds about 0.8 pF to the gain loop's drive. With
+those two gates moved to vss in a scratch copy of the top level, the 1 mA
+eye at ss_n40C_1v62 fell back to 53.2% (``signoff sim``, no mismatch), so
+most of the gain comes from the filtering of vgl within a pattern, which
+the wide-range mode's second design can use. The row stays in the pending
+list for ss_125C_1v62.
 
 Simulation time with every block drawn
 --------------------------------------
