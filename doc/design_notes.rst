@@ -557,6 +557,11 @@ both amplifiers (12 samples at ss_n40C_1v62, ideal injection) cut the spread
 from about 0.20 to 0.15 to 0.18 unit sigma. M1, MF, MLS and Rf make up the
 rest. A wider R_LS and Rf in the core would cut it further.
 
+At ff_n40C_1v98 with mismatch, the window bench's dc sweep now needs true
+gmin stepping at most points, and signoff notes that one operating point
+converged only through ngspice's transient fallback. The thresholds there
+spread like those of the other corners, but the cause was not looked into.
+
 Start-up record too short for its row
 -------------------------------------
 
