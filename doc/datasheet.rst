@@ -29,11 +29,17 @@ Normal operation
 The photodiode's cathode goes to VDD and its anode, through the package, to
 ``in``. Photocurrent flows into ``in`` and through Rf, so the output falls from
 its dark level (0.73 V at tt_027C_1v80) by the transimpedance times the
-photocurrent. The output stays within 0.2% of a straight line up to 100 uA.
-Above about 140 uA of average photocurrent the gain loop takes the excess out
-of ``in`` through a sink, so the output's average stays near its level at
-140 uA and the photodiode keeps its reverse bias up to 2 mA. See Wide-range
-operation below.
+photocurrent. The output stays within 1.31% of full scale of its best
+straight line up to 100 uA (ff_125C_1v98 sample 4, every block extracted,
+clean-clone CI run of commit 93c70dc). Above about 140 uA of average
+photocurrent the gain loop takes the excess out of ``in`` through a sink, so
+the output's average stays near its level at 140 uA. Once the gain loop has
+settled, the photodiode keeps its reverse bias under steady light up to 2 mA.
+Under 2 mA-peak data each '1' brings the input within 0.3 V of the supply at
+ss_125C_1v62, and while the gain loop settles the input rises above the
+supply, so the photodiode is forward-biased (scratch runs of the settlewide
+deck with ``in`` recorded, ss_125C_1v62 without mismatch, every block
+extracted). See Wide-range operation below.
 
 Keep ``test_en`` and ``code`` low in normal operation. The DAC, the replicas,
 the injection currents and the comparators then draw 0.62 uA at most.
@@ -141,7 +147,7 @@ Input network
 The figures below assume a chip inductor of 27 nH with a Q of 30 at
 300 MHz, a bond wire of 1.5 nH and about 150 fF of pad capacitance at ``in``.
 The input therefore sees 28.5 nH in series with the photodiode. Use a chip
-inductor between 22 and 33 nH. Larger values peak by more, and 47 nH takes the loop's
+inductor between 22 and 27 nH. Larger values peak by more, and 47 nH takes the loop's
 phase margin below 50 degrees at ff_n40C_1v98, because the inductor resonates
 with the pad and gate capacitance near 1.5 GHz, where the loop gain rises back
 through unity.
@@ -197,10 +203,11 @@ The gain loop compares the voltage across Rf with the drop of 10 uA across
 adds the input's rise above a copy of its dark level. It integrates the error
 on a 13 pF capacitor and drives the sink at ``in`` through a mirror, so the
 average photocurrent leaves before Rf and never crosses the level-shift
-resistor. Below the threshold the sink barely conducts, and with 5 mismatch
-samples the dc transfer from 0 to 100 uA stays within 1.31% of full scale of
-its best straight line (ff_125C_1v98 sample 4, every block extracted, CI run
-of commit 93c70dc). A 1 mA, 10 ns pulse carries too little charge to move the
+resistor. When hot, the sink already conducts below the threshold, enough to
+set most of the dc transfer's departure from its best straight line. With 5
+mismatch samples the dc transfer from 0 to 100 uA stays within 1.31% of full
+scale of that line (ff_125C_1v98 sample 4, every block extracted, CI run of
+commit 93c70dc). A 1 mA, 10 ns pulse carries too little charge to move the
 loop much: its integrator moves by 18.6 mV at most (recovery bench, same
 run).
 
@@ -221,7 +228,7 @@ against that swing.
      - at most 5 mV
      - 0 mV
      - every corner
-   * - Least reverse bias of the photodiode, 5 samples
+   * - Least reverse bias of the photodiode, dc sweep 0 to 2 mA, 5 samples
      - at least 0.3 V
      - 0.817 V
      - ss_n40C_1v62
@@ -237,11 +244,11 @@ against that swing.
      - at least 50%
      - 74.8%
      - ss_125C_1v62
-   * - Settling from dark under 2 mA light
+   * - Settling from dark under 2 mA-peak PRBS7 light
      - at most 3 us
      - 2.53 us (1.73 us at best)
      - ss_125C_1v62
-   * - Settling from a supply ramp under 2 mA light
+   * - Settling from a supply ramp under 2 mA-peak PRBS7 light
      - at most 3 us
      - 2.60 us
      - ss_125C_1v62
@@ -281,10 +288,13 @@ the sink's gate under dc light (``make wide-figures`` in the same CI run):
      - 68 to 76 deg
 
 At 150 uA, just above the threshold, the sink has barely begun to conduct, so
-the loop is slow there; the settling from dark stays within 2.53 us because
-the integrator slews across that region. At the end of the start-up record
-under 2 mA (3.3 us) the eye reads 67.1% at ss_125C_1v62 and 74.5% at
-ss_n40C_1v62 against 74.8% and 78.1% for the eye from the operating point
+the loop is slow there. The settling from dark under 2 mA-peak PRBS7 light
+stays within 2.53 us because the integrator slews across that region. Steady
+light of 2 mA stepped onto the dark receiver settles more slowly, and misses
+3 us at ss_125C_1v62 (scratch run of the settlewide deck with a 1 ns step of
+steady light, without mismatch, every block extracted). At the end of the
+start-up record under 2 mA-peak PRBS7 light (3.3 us) the eye reads 67.1% at
+ss_125C_1v62 and 74.5% at ss_n40C_1v62 against 74.8% and 78.1% for the eye from the operating point
 (every block extracted, CI run of commit 93c70dc),
 because the levels still creep after the swing has settled.
 
@@ -367,7 +377,8 @@ The flow rows time the routed sequencer with its extracted parasitics.
      - extracted layout
    * - Peaking
      - at most 1.5 dB
-     - 0.83 dB at most
+     - 0.83 dB at most. Slow transistors at -40 C and 1.98 V, outside the
+       five corners, peak more than this.
      - ff_n40C_1v98
      - ac
      - extracted layout

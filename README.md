@@ -27,10 +27,11 @@ sets `pass` when all four decisions match, then raises `done`.
 
 Above about 140 uA of average photocurrent a gain loop (cells/gain_loop.sch)
 takes the excess out of `in` through a sink in the core, so the average never
-crosses the level-shift resistor, the dc transfer stays monotonic and the
-photodiode keeps its bias up to 2 mA. It senses the voltage across Rf against
-the drop of 10 uA across 14 copies of Rf, plus the input's rise above a copy
-of its dark level, and integrates the error on 13 pF.
+crosses the level-shift resistor and the dc transfer stays monotonic. Once
+the loop has settled, the photodiode keeps its bias under steady light up to
+2 mA. The loop senses the voltage across Rf against the drop of 10 uA across
+14 copies of Rf, plus the input's rise above a copy of its dark level, and
+integrates the error on 13 pF.
 
 ## Results
 
@@ -50,7 +51,7 @@ stands in signoff/pending. The whole `.ci/run` passed.
 | Transimpedance, typical | 65.5 to 66.5 dBohm | 66.19 | tt_027C_1v80 | ac | extracted layout | met |
 | Transimpedance, every corner | 64 to 68 dBohm | 67.76 (least 64.55) | ss_125C_1v62 sample 1 (ff_n40C_1v98 sample 3) | ac | extracted layout | met |
 | Bandwidth | at least 350 MHz | 383.4 | ss_125C_1v62 sample 1 | ac | extracted layout | met |
-| Peaking | at most 1.5 dB | 0.83 | ff_n40C_1v98 sample 3 | ac | extracted layout | met |
+| Peaking | at most 1.5 dB | 0.83 (slow transistors at -40 C and 1.98 V, outside the five corners, peak more than this) | ff_n40C_1v98 sample 3 | ac | extracted layout | met |
 | Phase margin, core | at least 50 deg | 67.8 | tt_027C_1v80 sample 3 | loop | extracted layout | met |
 | Phase margin, replicas | at least 50 deg | 61.7 | ss_n40C_1v62 sample 3 | loop | extracted layout | met |
 | Input noise to 350 MHz | at most 200 nA rms | 125.5 | ff_125C_1v98 sample 3 | noise | extracted layout | met |
@@ -88,12 +89,12 @@ the gain loop at every corner.
 | Bandwidth, ss_n40C_1v62_rclow | at least 350 MHz | 394.2 | ss_n40C_1v62_rclow sample 1 | ac | extracted layout | met |
 | Start-up, every corner | at most 5 mV from the operating point | 0.77 | ff_125C_1v98 | power | extracted layout | met |
 | Rise of the dc transfer to 2 mA, 5 samples | at most 5 mV | 0 in all 25 runs | every corner | dcwide | extracted layout | met |
-| Photodiode bias to 2 mA, 5 samples | at least 0.3 V | 0.817 | ss_n40C_1v62 sample 1 | dcwide | extracted layout | met |
+| Photodiode bias, dc sweep to 2 mA, 5 samples | at least 0.3 V | 0.817 | ss_n40C_1v62 sample 1 | dcwide | extracted layout | met |
 | Eye at 200 uA peak | at least 50% | 85.2 | ss_125C_1v62 | eyewide | extracted layout | met |
 | Eye at 1 mA peak | at least 50% | 13.8 (74.9 or more at the other four corners) | ss_125C_1v62 | eyewide | extracted layout | missed at one corner, pending |
 | Eye at 2 mA peak | at least 50% | 74.8 | ss_125C_1v62 | eyewide | extracted layout | met |
-| Settling under 2 mA from dark | at most 3 us | 2.53 | ss_125C_1v62 | settlewide | extracted layout | met |
-| Start-up under 2 mA of light | at most 3 us | 2.60 | ss_125C_1v62 | startwide | extracted layout | met |
+| Settling from dark under 2 mA-peak PRBS7 light | at most 3 us | 2.53 | ss_125C_1v62 | settlewide | extracted layout | met |
+| Start-up under 2 mA-peak PRBS7 light | at most 3 us | 2.60 | ss_125C_1v62 | startwide | extracted layout | met |
 | Test path current in normal mode | at most 1 uA | 0.62 | ff_125C_1v98 | idle | extracted layout | met |
 
 The gain loop's time constant (gainloop bench in `make wide-figures`, same CI
@@ -102,8 +103,11 @@ run, every corner without mismatch, every block extracted) is 0.25 to
 phase margin. At 150 uA, just above the threshold, the sink has barely begun
 to conduct and the time constant is 2.4 to 31.7 us, outside the 0.2 to 0.6 us
 that the plan asks at every gain (tundra-rx architecture, "Wide-range mode:
-the gain loop"), as is 0.18 us at 2 mA at ff_n40C_1v98. The 2 mA light still settles within
-2.53 us from dark, because the integrator slews across that region.
+the gain loop"), as is 0.18 us at 2 mA at ff_n40C_1v98. The 2 mA-peak PRBS7
+light still settles within 2.53 us from dark, because the integrator slews
+across that region. Steady light of 2 mA stepped onto the dark receiver
+settles more slowly, and misses 3 us at ss_125C_1v62 (scratch run of the
+settlewide deck, without mismatch, every block extracted).
 
 Each drawn block passes DRC and LVS in its own configuration, and all six
 end in SIGNOFF PASS in the same CI run (see Drawn blocks).
