@@ -147,12 +147,10 @@ Input network
 The figures below assume a chip inductor of 27 nH with a Q of 30 at
 300 MHz, a bond wire of 1.5 nH and about 150 fF of pad capacitance at ``in``.
 The input therefore sees 28.5 nH in series with the photodiode. Use a chip
-inductor between 22 and 27 nH. Larger values peak by more, and 47 nH takes the loop's
-phase margin below 50 degrees at ff_n40C_1v98, because the inductor resonates
-with the pad and gate capacitance near 1.5 GHz, where the loop gain rises back
-through unity.
+inductor between 22 and 27 nH. Larger values peak by more, and 47 nH exceeds
+the 1.5 dB limit at ff_n40C_1v98.
 
-.. list-table:: Inductor sweep, extracted core, each corner without mismatch
+.. list-table:: Inductor sweep of the whole receiver, every block extracted, clean-clone CI run of commit c5d0ae5
    :header-rows: 1
 
    * - L_chip
@@ -160,37 +158,34 @@ through unity.
      - tt peaking
      - ff_n40C_1v98 peaking
      - ss_125C_1v62 bandwidth
-     - phase margin, tt / ff_n40C_1v98
    * - 22 nH
-     - 498 MHz
-     - 0.18 dB
-     - 0.19 dB
-     - 380 MHz
-     - 72.3 / 76.5 deg
+     - 503 MHz
+     - 0.57 dB
+     - 0.64 dB
+     - 381 MHz
    * - 27 nH
-     - 502 MHz
-     - 0.28 dB
-     - 0.35 dB
-     - 382 MHz
-     - 72.8 / 67.5 deg
-   * - 33 nH
      - 505 MHz
-     - 0.41 dB
-     - 0.56 dB
+     - 0.69 dB
+     - 0.83 dB
+     - 383 MHz
+   * - 33 nH
+     - 506 MHz
+     - 0.85 dB
+     - 1.07 dB
      - 386 MHz
-     - 73.3 / 56.8 deg
    * - 39 nH
      - 507 MHz
-     - 0.56 dB
-     - 0.79 dB
-     - 388 MHz
-     - 65.4 / 51.8 deg
+     - 1.01 dB
+     - 1.31 dB
+     - 387 MHz
    * - 47 nH
-     - 508 MHz
-     - 0.76 dB
-     - 1.10 dB
-     - 392 MHz
-     - 55.0 / 48.5 deg
+     - 506 MHz
+     - 1.22 dB
+     - 1.63 dB
+     - 389 MHz
+
+The tt figures are from the run without mismatch. The ff_n40C_1v98 and
+ss_125C_1v62 figures are the worst of its 5 mismatch samples.
 
 .. image:: plots/inductor_sweep.png
    :alt: transimpedance against frequency at tt for 22 to 47 nH

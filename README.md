@@ -44,7 +44,8 @@ wiring capacitance, with the parallel fingers of each transistor on one line
 (see Drawn blocks); only the routing between blocks is estimated
 (netlist/wire_loads.spice). The spec check ended OPEN with 32 of 33 rows
 met: only the project's own row eye_1m misses, at ss_125C_1v62, and it
-stands in signoff/pending. The whole `.ci/run` passed.
+stands in signoff/pending. The whole `.ci/run` passed. The clean-clone run of
+commit c5d0ae5, with the same circuits, gave the same figures and verdicts.
 
 | Row | Limit | Worst | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
@@ -177,25 +178,22 @@ the sources before the gain loop).
 
 The chip inductor is 27 nH, with a bond wire of 1.5 nH and an input pad of
 about 150 fF. The ac bench sweeps the standard values at every corner and
-prints them as `bw_mhz_lNN` and `peaking_db_lNN`. The figures below are from
-`signoff sim signoff/tundra.toml ac` at each corner without mismatch
-(extracted core), and the phase margin from the loop bench run the same way
-with the inductor changed in a scratch copy of the bench models.
+prints them as `bw_mhz_lNN` and `peaking_db_lNN`. The table below is the
+whole receiver's, every block extracted, from the clean-clone CI run of
+commit c5d0ae5: tt without mismatch, and the worst of the 5 mismatch samples
+at ff_n40C_1v98 and ss_125C_1v62.
 
-| L_chip | tt bandwidth | tt peaking | ff_n40C_1v98 bandwidth | ff_n40C_1v98 peaking | ss_125C_1v62 bandwidth | phase margin, tt / ff_n40C_1v98 |
-|---|---|---|---|---|---|---|
-| 22 nH | 498 MHz | 0.18 dB | 617 MHz | 0.19 dB | 380 MHz | 72.3 / 76.5 deg |
-| 27 nH | 502 MHz | 0.28 dB | 621 MHz | 0.35 dB | 382 MHz | 72.8 / 67.5 deg |
-| 33 nH | 505 MHz | 0.41 dB | 623 MHz | 0.56 dB | 386 MHz | 73.3 / 56.8 deg |
-| 39 nH | 507 MHz | 0.56 dB | 622 MHz | 0.79 dB | 388 MHz | 65.4 / 51.8 deg |
-| 47 nH | 508 MHz | 0.76 dB | 616 MHz | 1.10 dB | 392 MHz | 55.0 / 48.5 deg |
+| L_chip | tt bandwidth | tt peaking | ff_n40C_1v98 bandwidth | ff_n40C_1v98 peaking | ss_125C_1v62 bandwidth |
+|---|---|---|---|---|---|
+| 22 nH | 503 MHz | 0.57 dB | 610 MHz | 0.64 dB | 381 MHz |
+| 27 nH | 505 MHz | 0.69 dB | 613 MHz | 0.83 dB | 383 MHz |
+| 33 nH | 506 MHz | 0.85 dB | 613 MHz | 1.07 dB | 386 MHz |
+| 39 nH | 507 MHz | 1.01 dB | 611 MHz | 1.31 dB | 387 MHz |
+| 47 nH | 506 MHz | 1.22 dB | 606 MHz | 1.63 dB | 389 MHz |
 
-Above 22 nH the inductor resonates with the pad and gate capacitance near
-1.5 GHz, where the loop gain rises back through unity. That second crossing
-sets the phase margin at ff_n40C_1v98, so 47 nH misses the 50 degree limit
-there and 39 nH keeps under 2 degrees. 27 nH keeps 17 degrees of margin, and
-33 nH would add only 4 MHz at ss_125C_1v62, the corner that binds the
-bandwidth row.
+Use a chip inductor between 22 and 27 nH. A 47 nH inductor exceeds the 1.5 dB
+peaking limit at ff_n40C_1v98, and 33 nH would add only 2 MHz at ss_125C_1v62,
+the corner that binds the bandwidth row.
 
 ## Drawn blocks
 
