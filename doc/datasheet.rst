@@ -289,8 +289,8 @@ light of 2 mA stepped onto the dark receiver settles more slowly, and misses
 3 us at ss_125C_1v62 (scratch run of the settlewide deck with a 1 ns step of
 steady light, without mismatch, every block extracted). At the end of the
 start-up record under 2 mA-peak PRBS7 light (3.3 us) the eye reads 67.1% at
-ss_125C_1v62 and 74.5% at ss_n40C_1v62 against 74.8% and 78.1% for the eye from the operating point
-(every block extracted, CI run of commit 93c70dc),
+ss_125C_1v62 and 74.5% at ss_n40C_1v62 against 74.8% and 78.1% for the eye
+from the operating point (every block extracted, CI run of commit 93c70dc),
 because the levels still creep after the swing has settled.
 
 
